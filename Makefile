@@ -1,0 +1,36 @@
+# Hubal build and test
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
+NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlist schematics test check signoff clean
+
+all: netlist
+
+schematics: $(addprefix cells/,$(addsuffix .sch,$(CELLS)))
+
+cells/%.sch: cells/%.cir tools/schgen.py
+	python3 tools/schgen.py $<
+
+netlist: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<) > $(BUILD)/netlist/$*.log 2>&1
+	@test -s $@ || { cat $(BUILD)/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+signoff: netlist
+	signoff run signoff/hubal.toml
+
+check: netlist
+	python3 -m pytest -q tests
+
+test: signoff check
+
+clean:
+	rm -rf $(BUILD)
