@@ -7,9 +7,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist schematics test check signoff clean
+.PHONY: all netlist schematics rtl test check signoff clean
 
-all: netlist
+all: netlist rtl
 
 schematics: $(addprefix cells/,$(addsuffix .sch,$(CELLS)))
 
@@ -24,10 +24,13 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 		-o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<) > $(BUILD)/netlist/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
-signoff: netlist
+rtl:
+	rtl/build.sh
+
+signoff: netlist rtl
 	signoff run signoff/hubal.toml
 
-check: netlist
+check: netlist rtl
 	python3 -m pytest -q tests
 
 test: signoff check

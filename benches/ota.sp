@@ -1,43 +1,20 @@
 * hubal_ota: transconductance, output conductance, offset, noise and linear range
 
-* bias fixture, replaced by hubal_bias once that block is in
+* bias from the DAC at code 12 and the bias block, as in the filter
 vdd vdd 0 {vdd}
-itail pbias 0 88p
-xrt1 pbias pbias rt1 vdd sg13_lv_pmos w=2.2u l=10u
-xrt2 rt1 pbias rt2 vdd sg13_lv_pmos w=2.2u l=10u
-xrt3 rt2 pbias rt3 vdd sg13_lv_pmos w=2.2u l=10u
-xrt4 rt3 pbias rt4 vdd sg13_lv_pmos w=2.2u l=10u
-xrt5 rt4 pbias vdd vdd sg13_lv_pmos w=2.2u l=10u
-isink vdd xs 66p
-xrs1 xs nbias rs1 0 sg13_lv_nmos w=0.3u l=10u
-xrs2 rs1 nbias rs2 0 sg13_lv_nmos w=0.3u l=10u
-xrs3 rs2 nbias rs3 0 sg13_lv_nmos w=0.3u l=10u
-xrs4 rs3 nbias rs4 0 sg13_lv_nmos w=0.3u l=10u
-xrs5 rs4 nbias rs5 0 sg13_lv_nmos w=0.3u l=10u
-xrs6 rs5 nbias rs6 0 sg13_lv_nmos w=0.3u l=10u
-xrs7 rs6 nbias rs7 0 sg13_lv_nmos w=0.3u l=10u
-xrs8 rs7 nbias 0 0 sg13_lv_nmos w=0.3u l=10u
-* the replica sink loop is a smooth behavioural gain here because no NMOS diode works at 66 pA
-bnb nbias 0 v = 0.3 + 0.35 * tanh(15 * (v(xs) - 0.27))
-inc vdd ncas 100p
-xnc ncas 0 0 vdd sg13_lv_pmos w=1u l=10u
-* pcas from a diode-connected copy of the output mirror and its cascode
-xpm1 pm1 pd1 vdd vdd sg13_lv_pmos w=0.4u l=10u
-xpm2 pm2 pd1 pm1 vdd sg13_lv_pmos w=0.4u l=10u
-xpm3 pm3 pd1 pm2 vdd sg13_lv_pmos w=0.4u l=10u
-xpm4 pm4 pd1 pm3 vdd sg13_lv_pmos w=0.4u l=10u
-xpm5 pm5 pd1 pm4 vdd sg13_lv_pmos w=0.4u l=10u
-xpm6 pm6 pd1 pm5 vdd sg13_lv_pmos w=0.4u l=10u
-xpm7 pm7 pd1 pm6 vdd sg13_lv_pmos w=0.4u l=10u
-xpm8 pd1 pd1 pm7 vdd sg13_lv_pmos w=0.4u l=10u
-xpc pcas pcas pd1 vdd sg13_lv_pmos w=0.5u l=5u
-ipc pcas 0 22p
-* gate load of the bias lines in the filter
-cpb pbias vdd 2p
-cnb nbias 0 2p
-cnc ncas 0 1p
-cpc pcas vdd 1p
-cxs xs 0 0.2p
+iref vdd iref 10n
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 {vdd}
+vd3 d3 0 {vdd}
+vd4 d4 0 0
+vd0n d0n 0 {vdd}
+vd1n d1n 0 {vdd}
+vd2n d2n 0 0
+vd3n d3n 0 0
+vd4n d4n 0 {vdd}
+xdac d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n pref itune vdd 0 hubal_dac
+xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
 
 * transconductance stage, output held at vcm, input ramped slowly
 xdut inp inn out pbias nbias ncas pcas vdd 0 hubal_ota

@@ -43,6 +43,12 @@ def parse(text):
         params = dict(w.split("=", 1) for w in words[at + 1:])
         if len(nets) != len(SYMBOLS[kind][1]):
             raise SystemExit(f"{name}: {kind} takes {len(SYMBOLS[kind][1])} nets, got {len(nets)}")
+        copies = int(params.pop("copies", "1"))
+        if copies > 1:
+            # separate instances, so each copy draws its own mismatch
+            for i in range(copies):
+                devices.append((f"{name}_{i}", kind, nets, dict(params), note.strip() if i == 0 else ""))
+            continue
         segments = int(params.pop("stack", "1"))
         if segments > 1 and kind in ("nmos", "pmos"):
             # series stack: the drain end is segment 1, inner nets are NAME_1 .. NAME_(n-1)

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Calibration of the whole IP: the transient search with the logic, then the section edges around the result."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import measure  # noqa: E402
+
+NOMINAL = 12
+CAL_EN_S = 2e-3
+
+SEARCH = """
+.include {root}/benches/common/calibrate.inc
+vinp vinp vcm 0
+vinn vinn vcm 0
+.control
+save c0 c1 c2 c3 c4 done pd vdd r tth
+tran 10u 64m 0 20u
+meas tran t_done when v(done)=0.6 rise=1
+let time_ms = (t_done - {cal_en}) * 1e3
+meas tran bit0 find v(c0) at=63m
+meas tran bit1 find v(c1) at=63m
+meas tran bit2 find v(c2) at=63m
+meas tran bit3 find v(c3) at=63m
+meas tran bit4 find v(c4) at=63m
+meas tran vdd_end find v(vdd) at=63m
+let code_cal = (bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4) / vdd_end
+print code_cal
+meas tran pd_end find v(pd) at=63m
+print time_ms
+.endc
+"""
+
+EDGES = """
+.include {root}/benches/common/static.inc
+.control
+{runs}
+.endc
+"""
+
+RUN = """alter vc0 dc = {b0}
+alter vc1 dc = {b1}
+alter vc2 dc = {b2}
+alter vc3 dc = {b3}
+alter vc4 dc = {b4}
+ac dec 40 2 40
+let highpass = mag(v(xtop.h) / v(sig))
+let lowpass = mag(v(vout) / v(xtop.h))
+wrdata code_{code}.txt highpass lowpass
+destroy all"""
+
+
+def edges_at_codes(env, folder, codes, tag):
+    vdd = float(env["vdd"])
+    runs = []
+    for code in codes:
+        bits = {f"b{k}": vdd * ((code >> k) & 1) for k in range(5)}
+        runs.append(RUN.format(code=code, **bits))
+    body = EDGES.format(root=deck.ROOT, runs="\n".join(runs))
+    deck.run(f"edges_{tag}", deck.compose("hubal_top section edges at each code", body, env, stdcells=True), folder)
+    edges = {}
+    for code in codes:
+        frequency, (highpass, lowpass) = measure.read_wrdata(folder / f"code_{code}.txt", 2)
+        edges[code] = (measure.highpass_edge(frequency, highpass), measure.lowpass_edge(frequency, lowpass))
+    return edges
+
+
+def main():
+    env = deck.environment()
+    folder = Path(env["dir"])
+
+    body = SEARCH.format(root=deck.ROOT, cal_en=CAL_EN_S)
+    log = deck.run("search", deck.compose("hubal_top calibration search", body, env, stdcells=True), folder)
+    found = deck.values(log, "time_ms", "code_cal", "pd_end")
+    code_cal = round(found["code_cal"])
+    if abs(found["code_cal"] - code_cal) > 0.05 or not 0 <= code_cal <= 31:
+        raise deck.RunError(f"code outputs do not settle to a code ({found['code_cal']})")
+
+    edges = {}
+    low_code, high_code = max(0, code_cal - 2), min(31, code_cal + 2)
+    for step in range(16):
+        wanted = [code for code in range(low_code, high_code + 1) if code not in edges]
+        if step == 0 and NOMINAL not in wanted:
+            wanted.append(NOMINAL)
+        edges.update(edges_at_codes(env, folder, wanted, step))
+        window = {code: edges[code] for code in range(low_code, high_code + 1)}
+        best = measure.best_code(window)
+        # the edges move monotonically with the code, so a best code inside the window is the best of all
+        if (best > low_code or low_code == 0) and (best < high_code or high_code == 31):
+            break
+        low_code, high_code = max(0, best - 2), min(31, best + 2)
+    else:
+        raise deck.RunError("no best code found within 16 windows")
+    low, high = edges[code_cal]
+    low_nominal, high_nominal = edges[NOMINAL]
+
+    print(f"time_ms = {found['time_ms']:.3f}")
+    print(f"code_cal = {code_cal}")
+    print(f"code_best = {best}")
+    print(f"code_error_lsb = {abs(code_cal - best)}")
+    print(f"low_edge_hz = {low:.4f}")
+    print(f"high_edge_hz = {high:.4f}")
+    print(f"low_edge_untrimmed_hz = {low_nominal:.4f}")
+    print(f"high_edge_untrimmed_hz = {high_nominal:.4f}")
+    print(f"low_edge_best_hz = {edges[best][0]:.4f}")
+    print(f"high_edge_best_hz = {edges[best][1]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (deck.RunError, measure.MeasureError) as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        sys.exit(1)

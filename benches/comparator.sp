@@ -1,0 +1,60 @@
+* hubal_comparator: offset, delay, input leakage, supply current and pd clamp
+
+* The default abstol of 1e-15 stalls the transient on the pA gate currents of the pd instance, so it is relaxed here.
+.options abstol=1e-14
+
+* bias, one 0.5u/10u unit carries 0.27 nA
+vdd vdd 0 {vdd}
+iref pref 0 2.7n
+xref pref pref vdd vdd sg13_lv_pmos w=0.5u l=10u m=10
+vinp inp 0 {vcm - 0.15}
+
+* slow ramp down then up across inp
+vramp inn 0 pwl(0 {vcm - 0.13} 2m {vcm - 0.17} 4m {vcm - 0.13})
+vdda vdda 0 {vdd}
+xramp inp inn 0 pref out vdda 0 hubal_comparator
+cout out 0 5f
+
+* 5 mV overdrive after 20 mV the other way
+vstep instep 0 pwl(0 {vcm - 0.13} 1m {vcm - 0.13} 1.0001m {vcm - 0.155})
+xstep inp instep 0 pref outstep vdd 0 hubal_comparator
+cstep outstep 0 5f
+
+* static input leakage on either side of the decision
+vfar infar 0 {vcm}
+xfar inp infar 0 pref outfar vdd 0 hubal_comparator
+vhigh inhigh 0 {vcm - 0.1}
+xhigh inp inhigh 0 pref outhigh vdd 0 hubal_comparator
+vlow inlow 0 {vcm - 0.2}
+xlow inp inlow 0 pref outlow vdd 0 hubal_comparator
+
+* powered down
+vddoff vddoff 0 {vdd}
+vpd pdoff 0 {vdd}
+xoff inp inp pdoff pref outoff vddoff 0 hubal_comparator
+
+.control
+tran 2u 4m
+let half = v(vdd) / 2
+meas tran trip_down find v(inn) when v(out)=half rise=1
+meas tran trip_up find v(inn) when v(out)=half fall=1
+let offset_mv = 1e3 * ((trip_down + trip_up) / 2 - v(inp)[0])
+let hysteresis_mv = 1e3 * (trip_up - trip_down)
+meas tran t_cross when v(outstep)=half rise=1
+let delay_us = 1e6 * (t_cross - 1m)
+meas tran i_on find i(vdda) at=0.5m
+let ion_na = -1e9 * i_on
+meas tran i_off find i(vddoff) at=3.9m
+let ioff_pa = -1e12 * i_off
+meas tran clamp_v find v(outoff) at=3.9m
+meas tran i_high find i(vhigh) at=3.9m
+meas tran i_low find i(vlow) at=3.9m
+meas tran i_far find i(vfar) at=3.9m
+let ileak_far_pa = -1e12 * i_far
+let ileak_high_pa = -1e12 * i_high
+let ileak_low_pa = -1e12 * i_low
+meas tran out_high find v(outlow) at=3.9m
+meas tran out_low find v(outhigh) at=3.9m
+print offset_mv hysteresis_mv delay_us ion_na ioff_pa clamp_v ileak_far_pa ileak_high_pa ileak_low_pa out_high out_low
+.endc
+.end

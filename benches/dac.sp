@@ -1,0 +1,55 @@
+* hubal_dac: output current at codes 0, 12 and 31, LSB and off-switch leakage
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vdac dacvdd 0 {vdd}
+vdump dump 0 0
+iref vdd iref 10n
+
+* DAC into its real load
+xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
+vout iout itune 0
+xdac d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n pref iout dacvdd dump hubal_dac
+
+* code 0 until 1 ms, 12 until 2 ms, then 31, with 1 ns edges
+vd0 d0 0 pwl(0 0 2m 0 2.000001m {vdd})
+vd1 d1 0 pwl(0 0 2m 0 2.000001m {vdd})
+vd2 d2 0 pwl(0 0 1m 0 1.000001m {vdd})
+vd3 d3 0 pwl(0 0 1m 0 1.000001m {vdd})
+vd4 d4 0 pwl(0 0 2m 0 2.000001m {vdd})
+vd0n d0n 0 pwl(0 {vdd} 2m {vdd} 2.000001m 0)
+vd1n d1n 0 pwl(0 {vdd} 2m {vdd} 2.000001m 0)
+vd2n d2n 0 pwl(0 {vdd} 1m {vdd} 1.000001m 0)
+vd3n d3n 0 pwl(0 {vdd} 1m {vdd} 1.000001m 0)
+vd4n d4n 0 pwl(0 {vdd} 2m {vdd} 2.000001m 0)
+
+.control
+save i(vout) i(vdump) i(vdac) i(vd0n) i(vd1n) i(vd2n) i(vd3n) i(vd4n)
+tran 2u 3m
+
+let iout = i(vout)
+let idump = i(vdump)
+let igate = -(i(vd0n) + i(vd1n) + i(vd2n) + i(vd3n) + i(vd4n))
+let idac = -i(vdac)
+meas tran i0 avg iout from=0.9m to=1m
+meas tran i12 avg iout from=1.9m to=2m
+meas tran i31 avg iout from=2.9m to=3m
+meas tran idd12 avg idac from=1.9m to=2m
+meas tran gate0 avg igate from=0.9m to=1m
+meas tran dump31 avg idump from=2.9m to=3m
+
+let i0_na = i0 * 1e9
+let i12_na = i12 * 1e9
+let i31_na = i31 * 1e9
+let lsb_na = (i31_na - i0_na) / 31
+let idd_na = idd12 * 1e9
+print i0_na i12_na i31_na lsb_na idd_na
+
+* The iout switches' off current can't be read at a pin, so we bound it. At code 0 their gate
+* current comes from d0n to d4n, and the rest (channel, drain junction) is no larger than what
+* the identical dump switches pass into vss at code 31, where their drains sit lower.
+let leak_pa = (abs(gate0) + abs(dump31)) * 1e12
+let leakage_lsb = leak_pa / (lsb_na * 1e3)
+print leak_pa leakage_lsb
+.endc
+.end

@@ -1,0 +1,106 @@
+"""Measurements on waveforms and responses that ngspice wrote with wrdata."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file of `columns` vectors as (x, [y0, y1, ...])."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    x = data[:, 0]
+    return x, [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def tone_amplitude(time, signal, frequency, start, stop, step=None):
+    """Amplitude of one tone over [start, stop], which must hold whole periods."""
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise MeasureError("window lies outside the waveform")
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6:
+        raise MeasureError("window does not hold a whole number of periods")
+    step = step or (stop - start) / 4096
+    grid = np.arange(start, stop, step)
+    values = np.interp(grid, time, signal)
+    phase = 2 * math.pi * frequency * grid
+    return 2 * abs(np.mean(values * np.exp(-1j * phase)))
+
+
+def selectivity_db(time, signal, start, stop, wanted=10.0, unwanted=(1.0, 60.0)):
+    """Wanted tone over the larger unwanted tone, in dB."""
+    main = tone_amplitude(time, signal, wanted, start, stop)
+    worst = max(tone_amplitude(time, signal, tone, start, stop) for tone in unwanted)
+    if worst <= 0 or main <= 0:
+        raise MeasureError("a tone has zero amplitude")
+    return 20 * math.log10(main / worst)
+
+
+def thd_db(time, signal, fundamental, start, stop, harmonics=5):
+    """Total harmonic distortion from the 2nd to the given harmonic, in dB."""
+    base = tone_amplitude(time, signal, fundamental, start, stop)
+    if base <= 0:
+        raise MeasureError("no fundamental")
+    rest = [tone_amplitude(time, signal, fundamental * k, start, stop) for k in range(2, harmonics + 1)]
+    return 10 * math.log10(sum(a * a for a in rest) / base ** 2)
+
+
+def crossing(frequency, magnitude, level, rising):
+    """Frequency where the magnitude crosses level, interpolated in log frequency."""
+    above = magnitude >= level
+    for index in range(len(magnitude) - 1):
+        if rising and not above[index] and above[index + 1]:
+            break
+        if not rising and above[index] and not above[index + 1]:
+            break
+    else:
+        raise MeasureError("no crossing of the level")
+    f0, f1 = math.log10(frequency[index]), math.log10(frequency[index + 1])
+    m0, m1 = magnitude[index], magnitude[index + 1]
+    return 10 ** (f0 + (level - m0) * (f1 - f0) / (m1 - m0))
+
+
+def highpass_edge(frequency, magnitude):
+    """-3 dB point of a highpass section against its passband gain of 1."""
+    return crossing(frequency, magnitude, 1 / math.sqrt(2), rising=True)
+
+
+def lowpass_edge(frequency, magnitude):
+    """-3 dB point of a lowpass section against its DC gain of 1."""
+    return crossing(frequency, magnitude, 1 / math.sqrt(2), rising=False)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees of a complex loop gain at its unity crossing."""
+    magnitude = np.abs(gain)
+    crossing_frequency = crossing(frequency, magnitude, 1.0, rising=False)
+    where = math.log10(crossing_frequency)
+    logf = np.log10(frequency)
+    at = complex(np.interp(where, logf, gain.real), np.interp(where, logf, gain.imag))
+    phase = math.degrees(math.atan2(at.imag, at.real))
+    if phase > 0:
+        phase -= 360
+    return 180 + phase, crossing_frequency
+
+
+def best_code(edges, low_target=8.0, high_target=12.0):
+    """Code whose larger relative edge error is smallest; edges maps code to (low, high)."""
+    if not edges:
+        raise MeasureError("no codes")
+
+    def error(code):
+        low, high = edges[code]
+        return max(abs(low / low_target - 1), abs(high / high_target - 1))
+
+    return min(sorted(edges), key=error)

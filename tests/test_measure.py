@@ -1,0 +1,114 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def tones(parts, stop=2.0, step=2e-4):
+    time = np.arange(0, stop + step / 2, step)
+    signal = sum(a * np.sin(2 * math.pi * f * time + 0.3) for f, a in parts)
+    return time, signal
+
+
+def test_tone_amplitude_known_sines():
+    time, signal = tones([(10, 0.3), (60, 0.1), (1, 0.02)])
+    assert measure.tone_amplitude(time, signal, 10, 0.6, 1.6) == pytest.approx(0.3, rel=1e-3)
+    assert measure.tone_amplitude(time, signal, 60, 0.6, 1.6) == pytest.approx(0.1, rel=1e-3)
+    assert measure.tone_amplitude(time, signal, 1, 0.6, 1.6) == pytest.approx(0.02, rel=1e-2)
+
+
+def test_selectivity_picks_the_larger_unwanted_tone_in_either_order():
+    time, signal = tones([(10, 1.0), (1, 0.1), (60, 0.05)])
+    assert measure.selectivity_db(time, signal, 0.6, 1.6) == pytest.approx(20.0, abs=0.05)
+    time, signal = tones([(10, 1.0), (1, 0.05), (60, 0.1)])
+    assert measure.selectivity_db(time, signal, 0.6, 1.6) == pytest.approx(20.0, abs=0.05)
+    time, signal = tones([(10, 1.0), (1, 0.05), (60, 0.05)])
+    assert measure.selectivity_db(time, signal, 0.6, 1.6) == pytest.approx(26.02, abs=0.05)
+
+
+def test_thd_of_a_known_third_harmonic():
+    time, signal = tones([(10, 1.0), (30, 0.01)])
+    assert measure.thd_db(time, signal, 10, 0.6, 1.6) == pytest.approx(-40.0, abs=0.05)
+    time, signal = tones([(10, 1.0), (20, 0.02)])
+    assert measure.thd_db(time, signal, 10, 0.6, 1.6) == pytest.approx(-33.98, abs=0.05)
+
+
+def test_window_must_hold_whole_periods_and_lie_inside():
+    time, signal = tones([(10, 1.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, signal, 10, 0.6, 1.63)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, signal, 10, 1.5, 2.5)
+
+
+def biquad(frequency, f0, kind, q=1 / math.sqrt(2)):
+    s = 1j * frequency / f0
+    numerator = s * s if kind == "highpass" else 1.0
+    return numerator / (s * s + s / q + 1)
+
+
+def test_edges_of_known_sections():
+    frequency = np.logspace(-1, 3, 400)
+    assert measure.highpass_edge(frequency, np.abs(biquad(frequency, 8, "highpass"))) == pytest.approx(8.0, rel=2e-3)
+    assert measure.lowpass_edge(frequency, np.abs(biquad(frequency, 12, "lowpass"))) == pytest.approx(12.0, rel=2e-3)
+
+
+def test_swapped_section_is_refused():
+    frequency = np.logspace(-1, 3, 400)
+    with pytest.raises(measure.MeasureError):
+        measure.highpass_edge(frequency, np.abs(biquad(frequency, 12, "lowpass")))
+    with pytest.raises(measure.MeasureError):
+        measure.lowpass_edge(frequency, np.abs(biquad(frequency, 8, "highpass")))
+
+
+def test_response_without_crossing_fails():
+    frequency = np.logspace(-1, 3, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.highpass_edge(frequency, np.full_like(frequency, 0.5))
+
+
+def test_phase_margin_of_the_ideal_two_integrator_loop():
+    frequency = np.logspace(-1, 3, 800)
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * 8
+    margin, crossing = measure.phase_margin(frequency, w0 ** 2 / (s * (s + math.sqrt(2) * w0)))
+    assert margin == pytest.approx(65.53, abs=0.1)
+    assert crossing == pytest.approx(0.6436 * 8, rel=1e-2)
+    margin, _ = measure.phase_margin(frequency, w0 ** 2 / (s * (s + 0.5 * w0)))
+    assert margin < 40
+
+
+def test_best_code_minimises_the_larger_error():
+    edges = {10: (7.0, 10.8), 11: (7.6, 11.6), 12: (8.1, 12.4), 13: (8.7, 13.1)}
+    assert measure.best_code(edges) == 12
+    edges = {11: (7.6, 11.4), 12: (8.3, 12.6)}
+    assert measure.best_code(edges) == 11
+    with pytest.raises(measure.MeasureError):
+        measure.best_code({})
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\nnot numbers here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(garbled, 1)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(short, 2)
+
+
+def test_phase_margin_of_a_loop_with_a_zero():
+    frequency = np.logspace(-1, 3, 800)
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * 8
+    # highpass loop broken at the second integrator: w0^2/s^2 + sqrt(2) w0/s
+    margin, _ = measure.phase_margin(frequency, w0 ** 2 / s ** 2 + math.sqrt(2) * w0 / s)
+    assert margin == pytest.approx(65.53, abs=0.1)
