@@ -26,3 +26,7 @@ MNC ncas vss vss vdd pmos w=1u l=10u ; one PMOS Vsg above vss puts the sink drai
 MPCT pcas_top pcas vdd vdd pmos w=0.4u l=10u stack=20 ; 1/50 of the cascode copy, so pcas_top sits 4 UT below vdd
 MPCC pcas pcas pcas_top vdd pmos w=0.5u l=5u ; copy of the OTA mirror cascode, its source tracks the mirror drains
 MPCK pcas nbias vss vss nmos w=0.3u l=10u stack=24 ; a third of a sink, the OTA mirror current
+
+* decoupling
+CPREF pref vdd cmim w=36u l=36u ; 2 pF holds the DAC gate line when the comparator switches during a trial
+CIREF iref vss cmim w=26u l=26u ; 1 pF, the same for the reference diode

@@ -15,6 +15,11 @@ rcm vcmsrc vcm 1k
 * 241 periods from 1.1 ms, so the source sets no more breakpoints after 60 ms
 vclk clk_a 0 pulse(0 {vdd} 1.1m 1u 1u 121.07u 244.140625u 241)
 rclk clk_a clk_pin 100k
+* Steps stay under 10 us while the clock runs. Note that the transient benches also need a maximum
+* step of 20 us: ngspice's smallest step is 1e-11 of the maximum, and at the comparator's decisions a
+* maximum of 40 us or more ended in "timestep too small".
+vpace pace 0 pulse(0 1 0 10u 10u 0 20u 3100)
+rpace pace 0 1meg
 vrstn rstn_a 0 pwl(0 0 1.5m 0 1.501m {vdd})
 rrstn rstn_a rstn_pin 100k
 ven en_a 0 pwl(0 0 2m 0 2.001m {vdd})

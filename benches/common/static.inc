@@ -26,3 +26,4 @@ vswp swp 0 0
 
 xtop vinp vinn vcm vout iref c0 c1 c2 c3 c4 pd rst conn flp swp cmp vdd 0 hubal_top
 cload vout 0 2p
+

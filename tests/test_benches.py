@@ -1,0 +1,56 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import deck  # noqa: E402
+import stability  # noqa: E402
+
+
+def test_values_reads_printed_figures():
+    log = "time_ms = 5.4521e+01\ncode_cal = 1.2000000000e+01\nnoise = 3\n"
+    assert deck.values(log, "time_ms", "code_cal") == {"time_ms": 54.521, "code_cal": 12.0}
+
+
+def test_values_missing_or_garbled_fails():
+    with pytest.raises(deck.RunError):
+        deck.values("time_ms = 5\n", "code_cal")
+    with pytest.raises(deck.RunError):
+        deck.values("code_cal = nan-ish\n", "code_cal")
+
+
+def test_environment_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(deck.RunError):
+        deck.environment()
+
+
+def test_expand_inlines_each_include_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(deck, "ROOT", tmp_path)
+    (tmp_path / "a.inc").write_text("* a\n.include $ROOT/b.inc\nra x 0 1\n")
+    (tmp_path / "b.inc").write_text("* b\nrb y 0 1\n")
+    text = deck.expand("* top\n.include $ROOT/a.inc\n.include $ROOT/b.inc\n")
+    assert text.count("rb y 0 1") == 1 and "ra x 0 1" in text and "$ROOT" not in text
+    with pytest.raises(deck.RunError):
+        deck.expand(".include $ROOT/missing.inc\n")
+
+
+FILTER = """.subckt hubal_filter vinp vinn vcm vout h vdd vss
+xg2 b h h vdd vss hubal_ota
+xg5a h vout p vdd vss hubal_ota
+xg5b h vout p vdd vss hubal_ota
+.ends hubal_filter"""
+
+
+def test_opened_moves_only_the_named_pins():
+    text = stability.opened(FILTER, ["xg5a", "xg5b"], 1, "vout")
+    assert "xg5a h tp p" in text and "xg5b h tp p" in text and "xg2 b h h" in text
+    assert text.splitlines()[0].endswith(" tp")
+    text = stability.opened(FILTER, ["xg2"], 0, "b")
+    assert "xg2 tp h h" in text and text.splitlines()[0].endswith(" tp b")
+
+
+def test_opened_refuses_a_wrong_net():
+    with pytest.raises(deck.RunError):
+        stability.opened(FILTER, ["xg2"], 0, "h")
