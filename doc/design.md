@@ -14,7 +14,7 @@ The kit's long sg13_lv_nmos is a low-threshold device at these currents. At zero
 | cascodes MC, MP | 0.5u/5u | 22 pA | output resistance, gain 72 dB at typical |
 | mirror MM1, MM2 | 8 x 0.4u/10u PMOS | 22 pA | W/L 0.005 keeps the diode saturated; 32 um2 for the matching of half the signal path |
 
-gm is 1.36 nS at typical 27 C and 1.14 nS at typical 70 C, with a linear range (gm down to half) of 31 and 46 mV (ota bench, `signoff sim ... ota --corner typical --at temp=27` and `temp=70`, schematic).
+gm is 1.37 nS at typical 27 C and 1.14 nS at typical 70 C, with a linear range (gm down to half) of 31 and 46 mV (ota bench, `signoff sim signoff/hubal.toml ota --corner typical`, and the same with `--at temp=70`, schematic).
 
 Thin-oxide gate current matters at these levels. A 100 um2 PMOS gate draws 0.4 to 2 pA at the biases used here, an on NMOS switch far more. Bias diodes therefore run at several times the current of the devices they feed, and the ramp node of the replica sees only small gates (doc/failures, gate current on the bias lines).
 
@@ -34,6 +34,8 @@ The logic's outputs reach the switches and the DAC through kit buffers, and the 
 
 ## Known weaknesses
 
+- slow_cold does not simulate as a whole IP. The operating point of hubal_top at ss 1.08 V 0 C fails every stepping method and ngspice's transient fallback leaves the bias chain off (pbias 0.97 V, nbias 1 mV), while the bias bench, which starts from a transient, and the ota bench are fine at that corner. The transients of the whole IP stop there with "timestep too small" at 16 ms.
+- At fast_hot the output noise is 134 uVrms and the THD -38 dB, both outside the limits, and the search lands 2 LSB from the best code.
 - At ff 70 C nbias clamps near vss, so the sinks carry about 1.1 times the tail instead of 0.75. The fold current grows, which costs power and noise at that corner only.
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, so its offset sigma is near 1 mV, not 0.5 mV.
 - The logic's leakage in the supply figure is that of its netlist held after a reset, not in its done state.
