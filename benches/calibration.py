@@ -61,8 +61,7 @@ def edges_at_codes(env, folder, codes, tag):
     deck.run(f"edges_{tag}", deck.compose("hubal_top section edges at each code", body, env, stdcells=True), folder)
     edges = {}
     for code in codes:
-        frequency, (highpass, lowpass) = measure.read_wrdata(folder / f"code_{code}.txt", 2)
-        edges[code] = (measure.highpass_edge(frequency, highpass), measure.lowpass_edge(frequency, lowpass))
+        edges[code] = measure.section_edges(folder / f"code_{code}.txt")
     return edges
 
 

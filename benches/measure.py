@@ -81,6 +81,12 @@ def lowpass_edge(frequency, magnitude):
     return crossing(frequency, magnitude, 1 / math.sqrt(2), rising=False)
 
 
+def section_edges(path):
+    """Lower and upper edge from a wrdata file of |v(H)/vd| and |v(vout)/v(H)|."""
+    frequency, (highpass, lowpass) = read_wrdata(path, 2)
+    return highpass_edge(frequency, highpass), lowpass_edge(frequency, lowpass)
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees of a complex loop gain at its unity crossing."""
     magnitude = np.abs(gain)

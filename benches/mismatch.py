@@ -22,8 +22,7 @@ wrdata {name}.txt highpass lowpass
 def edges(env, folder, name):
     body = BODY.format(root=deck.ROOT, name=name)
     deck.run(name, deck.compose(f"hubal_top edges, {name}", body, env, stdcells=True), folder)
-    frequency, (highpass, lowpass) = measure.read_wrdata(folder / f"{name}.txt", 2)
-    return measure.highpass_edge(frequency, highpass), measure.lowpass_edge(frequency, lowpass)
+    return measure.section_edges(folder / f"{name}.txt")
 
 
 def main():

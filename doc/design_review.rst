@@ -33,8 +33,8 @@ second. Where a case is still open, it is listed in signoff/pending.
      - With 2qI per device and the kit's flicker the output noise is 75 to 97 uVrms, not 50.
      - blocks noise at fast_hot
      - Paired lowpass OTAs, lowpass capacitors near the 50 pF limit, large PMOS input pair.
-     - ``noise`` at every corner; the OTA's own density at 10 Hz from ``ota`` is listed beside it in
-       the README.
+     - ``noise`` at every corner (86 uVrms typical, 134 uVrms fast_hot, open); the OTA's own density
+       at 10 Hz from ``ota`` is listed beside it in the README.
    * - R4
      - The cascade peaks at 0.69 and has no -3 dB crossing of its own, so edges read at vout are wrong.
      - blocks low_edge, high_edge
@@ -46,8 +46,9 @@ second. Where a case is still open, it is listed in signoff/pending.
      - A free-running clock costs about 120,000 steps a simulated second, so ``top`` takes 10 to 30
        minutes a corner.
      - CI time-out risk
-     - The bench clock stops at 60 ms, after done; one window from 0.6 s to 1.6 s holds all three
-       tones; a maximum step of 0.5 ms.
+     - The bench clock stops at 60 ms, after done, and sets no breakpoints after that; one window
+       from 0.6 s to 1.6 s holds all three tones. The maximum step had to be 20 us, not 0.5 ms, to
+       get through the comparator's decisions (doc/failures, operating points at picoamp currents).
      - The README records each bench's CPU time from the last CI run.
    * - R6
      - About 18 nA of logic leakage and 66 nA of decap fill are outside the supply figure, and a
@@ -69,7 +70,8 @@ second. Where a case is still open, it is listed in signoff/pending.
      - fails mismatch_high_edge
      - The gm-setting device is now the PMOS tail (110 um2); the sinks set only the offset; the
        lowpass OTAs are paired.
-     - ``mismatch`` at its 20 samples, with each edge's spread in the README.
+     - ``mismatch`` at its 20 samples: lower edge -5.7 to +10.7% (one sample out, open), upper edge
+       -7.5 to +8.6%.
    * - R9
      - After pd falls the replica's mirror gates charge for 1 to 2 ms, so the first ramp runs 19% fast.
      - blocks calibration_code at fast_hot

@@ -112,3 +112,16 @@ def test_phase_margin_of_a_loop_with_a_zero():
     # highpass loop broken at the second integrator: w0^2/s^2 + sqrt(2) w0/s
     margin, _ = measure.phase_margin(frequency, w0 ** 2 / s ** 2 + math.sqrt(2) * w0 / s)
     assert margin == pytest.approx(65.53, abs=0.1)
+
+
+def test_section_edges_from_a_file(tmp_path):
+    frequency = np.logspace(-1, 3, 400)
+    highpass = np.abs(biquad(frequency, 8, "highpass"))
+    lowpass = np.abs(biquad(frequency, 12, "lowpass"))
+    path = tmp_path / "edges.txt"
+    np.savetxt(path, np.column_stack([frequency, highpass, frequency, lowpass]))
+    low, high = measure.section_edges(path)
+    assert low == pytest.approx(8.0, rel=2e-3) and high == pytest.approx(12.0, rel=2e-3)
+    np.savetxt(path, np.column_stack([frequency, lowpass, frequency, highpass]))
+    with pytest.raises(measure.MeasureError):
+        measure.section_edges(path)
