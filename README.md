@@ -49,7 +49,7 @@ The OTA on its own (ota bench, `signoff sim signoff/hubal.toml ota --corner ...`
 
 The output noise row integrates ten such OTAs through the filter, which is why it follows the OTA's own density from corner to corner (86 uVrms at typical, 134 uVrms at fast_hot).
 
-Wall time of each run in the last full CI run (eight single-thread ngspice runs at once on 8 cores, 21 minutes in all): top 18 min at typical and fast_hot, thd 13 min, calibration 5 to 6 min at each of its five corners, stability and noise under 1 min, mismatch under 1 min a sample, dac 5 s. The slow_cold runs stop after about 1 min.
+Wall time of each run in the last full CI run (eight single-thread ngspice runs at once on 8 cores; the whole .ci/run took 20.5 minutes): top 18 min at typical and fast_hot, thd 13 min, calibration 5 to 6 min at each of its five corners, stability and noise under 1 min, mismatch under 1 min a sample, dac 5 s. The slow_cold runs stop after about 1 min.
 
 ![Iout against the differential input](doc/plots/ota_iout.png)
 ![gm against the differential input](doc/plots/ota_gm.png)
