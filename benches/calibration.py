@@ -107,8 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.RunError, measure.MeasureError) as error:
-        print(f"calibration: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.command("calibration", main, measure.MeasureError)

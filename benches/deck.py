@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,3 +90,12 @@ def values(log, *names):
             raise RunError(f"{name} was not printed")
         found[name] = float(match.group(1))
     return found
+
+
+def command(name, main, *errors):
+    """Run a command bench's main; a failed run or measurement exits 1 with its reason."""
+    try:
+        main()
+    except (RunError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -46,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.RunError, measure.MeasureError) as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.command("mismatch", main, measure.MeasureError)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Phase margin of every OTA feedback loop of hubal_filter, each broken in turn with its real loads."""
-import re
 import sys
 from pathlib import Path
 
@@ -73,9 +72,9 @@ def main():
     env = deck.environment()
     folder = Path(env["dir"])
     source = (deck.ROOT / "spice" / "hubal_filter.sp").read_text()
+    ports = next(line.split()[2:] for line in source.splitlines() if line.startswith(".subckt"))
     margins = {}
     for name, (instances, pin, net) in LOOPS.items():
-        ports = next(line.split()[2:] for line in source.splitlines() if line.startswith(".subckt"))
         ret = "" if net in ports else net
         body = BENCH.format(filter=opened(source, instances, pin, net), net=net, ret=ret)
         deck.run(f"loop_{name}", deck.compose(f"hubal_filter {name} loop", body, env), folder)
@@ -90,8 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.RunError, measure.MeasureError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.command("stability", main, measure.MeasureError)

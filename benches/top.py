@@ -43,8 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.RunError, measure.MeasureError) as error:
-        print(f"top: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.command("top", main, measure.MeasureError)

@@ -54,3 +54,13 @@ def test_opened_moves_only_the_named_pins():
 def test_opened_refuses_a_wrong_net():
     with pytest.raises(deck.RunError):
         stability.opened(FILTER, ["xg2"], 0, "h")
+
+
+def test_command_exits_1_with_the_reason(capsys):
+    def failing():
+        raise deck.RunError("no crossing")
+
+    with pytest.raises(SystemExit) as exit_info:
+        deck.command("bench", failing)
+    assert exit_info.value.code == 1
+    assert "bench: no crossing" in capsys.readouterr().err
