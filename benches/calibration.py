@@ -35,6 +35,7 @@ print time_ms
 EDGES = """
 .include {root}/benches/common/static.inc
 .control
+{probe}
 {runs}
 .endc
 """
@@ -44,7 +45,7 @@ alter vc1 dc = {b1}
 alter vc2 dc = {b2}
 alter vc3 dc = {b3}
 alter vc4 dc = {b4}
-ac dec 40 2 40
+ac dec 40 0.5 100
 let highpass = mag(v(xtop.h) / v(sig))
 let lowpass = mag(v(vout) / v(xtop.h))
 wrdata code_{code}.txt highpass lowpass
@@ -57,8 +58,9 @@ def edges_at_codes(env, folder, codes, tag):
     for code in codes:
         bits = {f"b{k}": vdd * ((code >> k) & 1) for k in range(5)}
         runs.append(RUN.format(code=code, **bits))
-    body = EDGES.format(root=deck.ROOT, runs="\n".join(runs))
-    deck.run(f"edges_{tag}", deck.compose("hubal_top section edges at each code", body, env, stdcells=True), folder)
+    body = EDGES.format(root=deck.ROOT, runs="\n".join(runs), probe=deck.op_probe("xtop."))
+    deck.small_signal(f"edges_{tag}", "hubal_top section edges at each code", body, env, folder,
+                      label=f"edges{tag}_")
     edges = {}
     for code in codes:
         edges[code] = measure.section_edges(folder / f"code_{code}.txt")

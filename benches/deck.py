@@ -81,6 +81,86 @@ def run(name, text, folder, timeout=3000):
     return log.read_text()
 
 
+FALLBACK = re.compile(r"transient op", re.IGNORECASE)
+CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+BIAS_LINES = ("pref", "itune", "pbias", "nbias", "ncas", "pcas")
+IREF_DIODE = "@n.{prefix}xbias.xmr_1.nsg13_lv_nmos[ids]"
+TOP_NODES = ["vout", "xtop.h", "xtop.xfilt.a", "xtop.xfilt.b", "xtop.xfilt.p"]
+
+
+def converged(log, name):
+    """A .op that fell back to a transient is refused, even where ngspice reports success."""
+    found = FALLBACK.search(log)
+    if found:
+        raise RunError(f"{name}: the operating point was not found directly ({found.group(0)}), see {name}.log")
+
+
+def nodesets(title, body, env, folder, holds, stdcells=False):
+    """Nodesets for every node of body's circuit, solved with the filter's integrating nodes held at vcm.
+
+    Every OTA loop of the filter is open once its nodes are held, so this .op converges directly at
+    every corner, where the closed loops defeat gmin and source stepping. Returns the nodeset lines and
+    the held solution as a dict.
+    """
+    circuit = CONTROL.sub("", body)
+    lines = [circuit] + [f"vhold{index} {node} vcm 0" for index, node in enumerate(holds)]
+    lines += [".control", "op", "print all > held.txt", ".endc"]
+    name = "held_op"
+    log = run(name, compose(title + ", filter nodes held", "\n".join(lines), env, stdcells), folder)
+    converged(log, name)
+    held = {}
+    for line in (Path(folder) / "held.txt").read_text().splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line)
+        if match and "#" not in match.group(1) and not match.group(1).startswith(("@", "i(")):
+            held[match.group(1)] = float(match.group(2))
+    if not held:
+        raise RunError(f"{name}: no node voltages were printed")
+    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in held.items()), held
+
+
+def with_nodesets(body, lines):
+    """body with nodeset lines put ahead of its .control section."""
+    match = CONTROL.search(body)
+    if not match:
+        raise RunError("the deck has no .control section")
+    return body[:match.start()] + lines + "\n" + body[match.start():]
+
+
+def op_probe(prefix=""):
+    """Control lines that print the bias lines and the iref diode's current at the operating point."""
+    nodes = " ".join(f"v({prefix}{line})" for line in BIAS_LINES)
+    return f"op\nprint {nodes}\nprint {IREF_DIODE.format(prefix=prefix)}"
+
+
+def check_op(log, held, prefix="", label="", iref=10e-9, line_tolerance=5e-3, iref_tolerance=0.05):
+    """The solved operating point against the held one and the reference current; prints and returns its checks."""
+    converged(log, "operating point")
+    report = {}
+    for line in BIAS_LINES:
+        node = f"{prefix}{line}"
+        solved = values(log, f"v({node})")[f"v({node})"]
+        if node not in held:
+            raise RunError(f"{node} is not in the held operating point")
+        report[f"op_{label}{line}_v"] = solved
+        if abs(solved - held[node]) > line_tolerance:
+            raise RunError(f"{node} at {solved:.4f} V against {held[node]:.4f} V with the filter held")
+    diode = values(log, IREF_DIODE.format(prefix=prefix))[IREF_DIODE.format(prefix=prefix)]
+    report[f"op_{label}iref_diode_na"] = diode * 1e9
+    if abs(diode / iref - 1) > iref_tolerance:
+        raise RunError(f"the iref diode carries {diode * 1e9:.3f} nA of {iref * 1e9:.1f} nA")
+    for name, value in report.items():
+        print(f"{name} = {value:.5g}")
+    return report
+
+
+def small_signal(name, title, body, env, folder, holds=TOP_NODES, prefix="xtop.", label="", stdcells=True):
+    """Run a small-signal deck from nodesets of its held operating point, and check the point it reached."""
+    lines, held = nodesets(title, body, env, folder, holds, stdcells)
+    log = run(name, compose(title, with_nodesets(body, lines), env, stdcells), folder)
+    check_op(log, held, prefix, label)
+    return log
+
+
 def values(log, *names):
     """Values printed as 'name = number' in a log; a missing one raises."""
     found = {}

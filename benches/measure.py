@@ -71,14 +71,31 @@ def crossing(frequency, magnitude, level, rising):
     return 10 ** (f0 + (level - m0) * (f1 - f0) / (m1 - m0))
 
 
-def highpass_edge(frequency, magnitude):
-    """-3 dB point of a highpass section against its passband gain of 1."""
-    return crossing(frequency, magnitude, 1 / math.sqrt(2), rising=True)
+def highpass_edge(frequency, magnitude, passband=5.0):
+    """-3 dB point of a highpass section against its own gain at `passband` times the edge.
+
+    The edge f is where |H(f)| = |H(passband * f)| / sqrt(2), so a passband gain other than 1 (set by
+    gm1/gm2 in the filter) is not read as an edge error.
+    """
+    logf = np.log10(frequency)
+    inside = frequency * passband <= frequency[-1]
+    if inside.sum() < 2:
+        raise MeasureError("the sweep does not reach the highpass passband")
+    reference = np.interp(logf[inside] + math.log10(passband), logf, magnitude)
+    ratio = magnitude[inside] / reference
+    return crossing(frequency[inside], ratio, 1 / math.sqrt(2), rising=True)
 
 
-def lowpass_edge(frequency, magnitude):
-    """-3 dB point of a lowpass section against its DC gain of 1."""
-    return crossing(frequency, magnitude, 1 / math.sqrt(2), rising=False)
+def lowpass_edge(frequency, magnitude, decade=10.0):
+    """-3 dB point of a lowpass section against its DC gain, read at the lowest swept frequency.
+
+    The lowest frequency must lie a decade or more below the edge, where the section's gain is within
+    1e-4 of its DC gain.
+    """
+    edge = crossing(frequency, magnitude / magnitude[0], 1 / math.sqrt(2), rising=False)
+    if frequency[0] * decade > edge:
+        raise MeasureError(f"the sweep starts at {frequency[0]:g} Hz, too close to the lowpass edge at {edge:.3g} Hz")
+    return edge
 
 
 def section_edges(path):

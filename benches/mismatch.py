@@ -11,7 +11,8 @@ import measure  # noqa: E402
 BODY = """
 .include {root}/benches/common/static.inc
 .control
-ac dec 40 2 40
+{probe}
+ac dec 40 0.5 100
 let highpass = mag(v(xtop.h) / v(sig))
 let lowpass = mag(v(vout) / v(xtop.h))
 wrdata {name}.txt highpass lowpass
@@ -20,8 +21,8 @@ wrdata {name}.txt highpass lowpass
 
 
 def edges(env, folder, name):
-    body = BODY.format(root=deck.ROOT, name=name)
-    deck.run(name, deck.compose(f"hubal_top edges, {name}", body, env, stdcells=True), folder)
+    body = BODY.format(root=deck.ROOT, name=name, probe=deck.op_probe("xtop."))
+    deck.small_signal(name, f"hubal_top edges, {name}", body, env, folder, label=f"{name}_")
     return measure.section_edges(folder / f"{name}.txt")
 
 

@@ -61,6 +61,7 @@ lbreak {net} tp 1e12
 cbreak tp test 1
 vtest test 0 dc 0 ac 1
 .control
+{probe}
 ac dec 40 0.1 1k
 let ret = -v({net}) / v(tp)
 wrdata loop.txt real(ret) imag(ret)
@@ -76,8 +77,10 @@ def main():
     margins = {}
     for name, (instances, pin, net) in LOOPS.items():
         ret = "" if net in ports else net
-        body = BENCH.format(filter=opened(source, instances, pin, net), net=net, ret=ret)
-        deck.run(f"loop_{name}", deck.compose(f"hubal_filter {name} loop", body, env), folder)
+        body = BENCH.format(filter=opened(source, instances, pin, net), net=net, ret=ret, probe=deck.op_probe())
+        holds = ["h", "vout"] + [node if node == ret else f"xf.{node}" for node in ("a", "b", "p")]
+        deck.small_signal(f"loop_{name}", f"hubal_filter {name} loop", body, env, folder, holds, prefix="",
+                          label=f"{name}_", stdcells=False)
         frequency, (real, imag) = measure.read_wrdata(folder / "loop.txt", 2)
         margin, crossing = measure.phase_margin(frequency, real + 1j * imag)
         margins[name] = margin

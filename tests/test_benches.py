@@ -64,3 +64,50 @@ def test_command_exits_1_with_the_reason(capsys):
         deck.command("bench", failing)
     assert exit_info.value.code == 1
     assert "bench: no crossing" in capsys.readouterr().err
+
+
+HELD = {"xtop.pref": 0.786, "xtop.itune": 0.285, "xtop.pbias": 0.794, "xtop.nbias": 0.172, "xtop.ncas": 0.375,
+        "xtop.pcas": 0.747}
+
+
+def solved_log(shift=0.0, diode=9.986e-9, note=""):
+    lines = [f"v({node}) = {value + (shift if node == 'xtop.pbias' else 0.0):.6e}" for node, value in HELD.items()]
+    lines.append(f"{deck.IREF_DIODE.format(prefix='xtop.')} = {diode:.6e}")
+    return note + "\n".join(lines) + "\n"
+
+
+def test_check_op_accepts_the_held_point(capsys):
+    report = deck.check_op(solved_log(), HELD, "xtop.")
+    assert report["op_iref_diode_na"] == pytest.approx(9.986)
+    assert "op_pbias_v = 0.794" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.02])
+def test_check_op_refuses_a_bias_line_away_from_the_held_point(shift):
+    with pytest.raises(deck.RunError):
+        deck.check_op(solved_log(shift=shift), HELD, "xtop.")
+
+
+@pytest.mark.parametrize("diode", [0.31e-9, 20e-9])
+def test_check_op_refuses_a_reference_diode_off_its_current(diode):
+    # 0.31 nA in the diode against 10 nA from the source is the false point of a transient fallback
+    with pytest.raises(deck.RunError):
+        deck.check_op(solved_log(diode=diode), HELD, "xtop.")
+
+
+def test_check_op_refuses_a_transient_fallback_and_a_missing_line():
+    with pytest.raises(deck.RunError):
+        deck.check_op(solved_log(note="Note: Transient op started\nNote: Transient op finished successfully\n"),
+                      HELD, "xtop.")
+    with pytest.raises(deck.RunError):
+        deck.check_op(solved_log().replace("v(xtop.nbias)", "v(xtop.other)"), HELD, "xtop.")
+    with pytest.raises(deck.RunError):
+        deck.check_op(solved_log(), {k: v for k, v in HELD.items() if k != "xtop.ncas"}, "xtop.")
+
+
+def test_with_nodesets_goes_ahead_of_the_control_section():
+    body = "r1 a 0 1\n.control\nop\n.endc\n"
+    text = deck.with_nodesets(body, ".nodeset v(a)=0.5")
+    assert text.index(".nodeset") < text.index(".control")
+    with pytest.raises(deck.RunError):
+        deck.with_nodesets("r1 a 0 1\n", ".nodeset v(a)=0.5")

@@ -58,6 +58,44 @@ def test_edges_of_known_sections():
     assert measure.lowpass_edge(frequency, np.abs(biquad(frequency, 12, "lowpass"))) == pytest.approx(12.0, rel=2e-3)
 
 
+@pytest.mark.parametrize("gain", [0.93, 1.07])
+def test_edges_against_each_section_own_passband(gain):
+    frequency = np.logspace(-1, 3, 400)
+    highpass = gain * np.abs(biquad(frequency, 8, "highpass"))
+    lowpass = gain * np.abs(biquad(frequency, 12, "lowpass"))
+    # against a gain of 1 these would read about 3% off
+    assert measure.highpass_edge(frequency, highpass) == pytest.approx(8.0, rel=2e-3)
+    assert measure.lowpass_edge(frequency, lowpass) == pytest.approx(12.0, rel=2e-3)
+
+
+def test_highpass_reference_is_five_times_the_edge():
+    def response(frequency):
+        # the G2 loop's pole droops the passband, so the reference must be the gain at five times the edge
+        return np.abs(biquad(frequency, 8, "highpass") / (1 + 1j * frequency / 60))
+
+    low, high = 4.0, 12.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if response(middle) / response(5 * middle) < 1 / math.sqrt(2):
+            low = middle
+        else:
+            high = middle
+    frequency = np.logspace(-1, 3, 400)
+    edge = measure.highpass_edge(frequency, response(frequency))
+    assert edge == pytest.approx(low, rel=2e-3)
+    assert abs(edge / measure.crossing(frequency, response(frequency) / response(frequency).max(),
+                                       1 / math.sqrt(2), rising=True) - 1) > 0.01
+
+
+def test_sweeps_that_miss_the_reference_fail():
+    with pytest.raises(measure.MeasureError):
+        frequency = np.logspace(0, np.log10(30), 100)
+        measure.highpass_edge(frequency, np.abs(biquad(frequency, 8, "highpass")))
+    with pytest.raises(measure.MeasureError):
+        frequency = np.logspace(np.log10(3), 2, 100)
+        measure.lowpass_edge(frequency, np.abs(biquad(frequency, 12, "lowpass")))
+
+
 def test_swapped_section_is_refused():
     frequency = np.logspace(-1, 3, 400)
     with pytest.raises(measure.MeasureError):
