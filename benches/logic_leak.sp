@@ -1,26 +1,58 @@
-* hubal_cal in kit cells: supply current with the clock stopped after a reset
+* hubal_cal in kit cells: supply current in the done state, clock stopped and running
 
 .include $ROOT/build/rtl/hubal_cal_cells.spice
 
 vdd vdd 0 {vdd}
 xcal clk rst_n cal_en cmp code0 code1 code2 code3 code4 done pd rst conn flp swp vdd 0 hubal_cal
 
-* static inputs after one reset pulse
-vclk clk 0 0
-vrstn rst_n 0 pwl(0 0 5u 0 6u {vdd})
-ven cal_en 0 0
+* each output drives a kit buffer and its wire in hubal_top
+cl0 code0 0 5f
+cl1 code1 0 5f
+cl2 code2 0 5f
+cl3 code3 0 5f
+cl4 code4 0 5f
+cld done 0 5f
+clp pd 0 5f
+clr rst 0 5f
+clc conn 0 5f
+clf flp 0 5f
+cls swp 0 5f
+
+* inputs as after a search, clock stopped low until two 1 MHz periods from 20 us
+* The clock's charge per period is taken at 1 MHz to keep the run short and scaled to 4.096 kHz.
+vclk clk_a 0 pulse(0 {vdd} 20u 20n 20n 0.48u 1u 2)
+rclk clk_a clk 1k
+vrstn rst_n 0 {vdd}
+ven cal_en 0 {vdd}
 vcmp cmp 0 0
+
+* done-state flip-flops
 
 .control
 set num_threads=1
-save vdd#branch pd code2 code3
-tran 100n 60u
-meas tran idd_avg avg vdd#branch from=40u to=60u
-let idd_na = -idd_avg*1e9
-print idd_na
-meas tran pd_final find v(pd) at=60u
-meas tran code2_final find v(code2) at=60u
-meas tran code3_final find v(code3) at=60u
+save vdd#branch vdd done pd code0 code1 code2 code3 code4
+* The flip-flops start from their done state, and kit cells need steps near 1e-19 s at their edges,
+* while the smallest step is 1e-11 of the largest.
+tran 10n 22.5u 0 10n uic
+
+meas tran idd_stopped avg vdd#branch from=10u to=20u
+let idd_na = -idd_stopped * 1e9
+meas tran done_final find v(done) at=20u
+meas tran pd_final find v(pd) at=20u
+meas tran bit0 find v(code0) at=20u
+meas tran bit1 find v(code1) at=20u
+meas tran bit2 find v(code2) at=20u
+meas tran bit3 find v(code3) at=20u
+meas tran bit4 find v(code4) at=20u
+meas tran vdd_level find v(vdd) at=20u
+let code_final = (bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4) / vdd_level
+let done_level = done_final / vdd_level
+let pd_level = pd_final / vdd_level
+print idd_na code_final done_level pd_level
+
+meas tran charge integ vdd#branch from=21u to=22u
+let idd_clocked_na = idd_na - (charge - idd_stopped * 1u) * 4096 * 1e9
+print idd_clocked_na
 rusage time
 .endc
 .end

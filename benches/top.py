@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
+import logic_leak  # noqa: E402
 import measure  # noqa: E402
 
 WINDOW = (0.6, 1.6)
@@ -24,10 +25,9 @@ def main():
                                        env, stdcells=True), folder)
     found = deck.values(log, "time_ms", "code_cal", "idd_analog_na")
 
-    # the logic's kit-cell netlist, held static, at the same corner
-    leak = deck.run("logic_leak", deck.compose("hubal_cal leakage", body(deck.ROOT / "benches" / "logic_leak.sp"),
-                                               env, stdcells=True), folder)
-    logic = deck.values(leak, "idd_na")["idd_na"]
+    # the logic's kit-cell netlist in its done state, at the same corner
+    leak = deck.values(logic_leak.measure(env, folder), "idd_na", "idd_clocked_na")
+    logic = leak["idd_na"]
 
     time, (vout,) = measure.read_wrdata(folder / "top_vout.txt", 1)
     selectivity = measure.selectivity_db(time, vout, *WINDOW)
@@ -39,6 +39,7 @@ def main():
     print(f"code_cal = {round(found['code_cal'])}")
     print(f"idd_analog_na = {found['idd_analog_na']:.3f}")
     print(f"idd_logic_na = {logic:.3f}")
+    print(f"idd_logic_clocked_na = {leak['idd_clocked_na']:.3f}")
     print(f"idd_na = {found['idd_analog_na'] + logic:.3f}")
 
 

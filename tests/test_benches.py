@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import deck  # noqa: E402
+import logic_leak  # noqa: E402
 import stability  # noqa: E402
 
 
@@ -111,3 +112,41 @@ def test_with_nodesets_goes_ahead_of_the_control_section():
     assert text.index(".nodeset") < text.index(".control")
     with pytest.raises(deck.RunError):
         deck.with_nodesets("r1 a 0 1\n", ".nodeset v(a)=0.5")
+
+
+CELLS = """.SUBCKT hubal_cal clk rst_n VDD VSS
+X0 code_2_ 1 VDD VSS sg13g2_inv_1
+X1 done clk 5 rst_n VDD VSS sg13g2_dfrbpq_1
+X2 1 clk 6 rst_n VDD VSS sg13g2_dfrbpq_1
+X3 phase_1_ clk 7 rst_n VDD VSS sg13g2_dfrbpq_1
+.ENDS hubal_cal
+"""
+
+
+def test_parse_state_splits_buses_from_the_lsb():
+    state = logic_leak.parse_state("phase=010 code=11100\ndone=1 pd=0\n")
+    assert state["phase_1_"] == 1 and state["phase_0_"] == 0 and state["phase_2_"] == 0
+    assert [state[f"code_{index}_"] for index in range(5)] == [0, 0, 1, 1, 1]
+
+
+@pytest.mark.parametrize("text", ["done=0 code=111", "code=1x1 done=1", "no done\n", "code=111\n"])
+def test_parse_state_refuses_unknown_or_unfinished(text):
+    with pytest.raises(deck.RunError):
+        logic_leak.parse_state(text)
+
+
+def test_flop_conditions_take_named_and_inverted_outputs():
+    text = logic_leak.flop_conditions(CELLS, {"done": 1, "code_2_": 1, "phase_1_": 0}, 1.2)
+    lines = text.splitlines()
+    assert len(lines) == 3
+    assert "v(xcal.done)=1.2 v(xcal.x1.net5)=1.2" in lines[0] and "v(xcal.x1.net1)=0.0" in lines[0]
+    # X2 stores code_2_ inverted, so its output starts low
+    assert "v(xcal.1)=0.0" in lines[1] and "v(xcal.x2.net2)=1.2" in lines[1]
+    assert "v(xcal.phase_1_)=0.0" in lines[2] and "v(xcal.x3.clkneg)=1.2" in lines[2]
+
+
+def test_flop_conditions_refuse_a_flop_without_a_register():
+    with pytest.raises(deck.RunError):
+        logic_leak.flop_conditions(CELLS, {"done": 1, "phase_1_": 0}, 1.2)
+    with pytest.raises(deck.RunError):
+        logic_leak.flop_conditions(CELLS.replace("dfrbpq", "dlhq"), {"done": 1}, 1.2)
