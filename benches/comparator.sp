@@ -3,10 +3,21 @@
 * The default abstol of 1e-15 stalls the transient on the pA gate currents of the pd instance, so it is relaxed here.
 .options abstol=1e-14
 
-* bias, one 0.5u/10u unit carries 0.27 nA
+* bias from the DAC at code 12 and the bias block, as in the IP
 vdd vdd 0 {vdd}
-iref pref 0 2.7n
-xref pref pref vdd vdd sg13_lv_pmos w=0.5u l=10u m=10
+iref vdd iref 10n
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 {vdd}
+vd3 d3 0 {vdd}
+vd4 d4 0 0
+vd0n d0n 0 {vdd}
+vd1n d1n 0 {vdd}
+vd2n d2n 0 0
+vd3n d3n 0 0
+vd4n d4n 0 {vdd}
+xdac d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n pref itune vdd 0 hubal_dac
+xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
 vinp inp 0 {vcm - 0.15}
 
 * slow ramp down then up across inp
@@ -15,10 +26,10 @@ vdda vdda 0 {vdd}
 xramp inp inn 0 pref out vdda 0 hubal_comparator
 cout out 0 5f
 
-* 5 mV overdrive after 20 mV the other way
-vstep instep 0 pwl(0 {vcm - 0.13} 1m {vcm - 0.13} 1.0001m {vcm - 0.155})
+* the replica's ramp, 150 mV in 16 clock periods, through the threshold at 2 ms
+vstep instep 0 pwl(0 {vcm - 0.13} 1m {vcm - 0.13} 3m {vcm - 0.13 - 0.0768})
 xstep inp instep 0 pref outstep vdd 0 hubal_comparator
-cstep outstep 0 5f
+xbstep cmpstep outstep vdd 0 sg13g2_buf_1
 
 * static input leakage on either side of the decision
 vfar infar 0 {vcm}
@@ -41,7 +52,9 @@ meas tran trip_up find v(inn) when v(out)=half fall=1
 let offset_mv = 1e3 * ((trip_down + trip_up) / 2 - v(inp)[0])
 let hysteresis_mv = 1e3 * (trip_up - trip_down)
 meas tran t_cross when v(outstep)=half rise=1
-let delay_us = 1e6 * (t_cross - 1m)
+meas tran t_ramp when v(instep)=v(inp) fall=1
+let delay_us = 1e6 * (t_cross - t_ramp)
+let delay_mv = delay_us * 0.0384
 meas tran i_on find i(vdda) at=0.5m
 let ion_na = -1e9 * i_on
 meas tran i_off find i(vddoff) at=3.9m
@@ -55,6 +68,6 @@ let ileak_high_pa = -1e12 * i_high
 let ileak_low_pa = -1e12 * i_low
 meas tran out_high find v(outlow) at=3.9m
 meas tran out_low find v(outhigh) at=3.9m
-print offset_mv hysteresis_mv delay_us ion_na ioff_pa clamp_v ileak_far_pa ileak_high_pa ileak_low_pa out_high out_low
+print offset_mv hysteresis_mv delay_us delay_mv ion_na ioff_pa clamp_v ileak_far_pa ileak_high_pa ileak_low_pa out_high out_low
 .endc
 .end
