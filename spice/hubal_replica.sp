@@ -1,14 +1,13 @@
 * hubal_replica: four filter OTAs integrating the ladder step onto CR
-.subckt hubal_replica r t0 t1 pbias nbias ncas pcas rst rstn conn connn flp flpn swp swpn pd vdd vss
+.subckt hubal_replica r t0 t1 pbias nbias ncas pcas rst rstn conn connn flp flpn swp swpn pd pdn vdd vss
 
-xsw rst rstn conn connn flp flpn swp swpn pd r ca cb t0 t1 ra rb vr vdd vss hubal_switches
+xsw rst rstn conn connn flp flpn swp swpn pd pdn r ca cb t0 t1 ra rb pbias pbr nbias nbr vdd vss hubal_switches
 
-* four OTAs, so the ramp sees 4 gm on CR. Their gates stay on the shared bias lines in both
-* modes, and pd cuts their supply vr, so the filter's bias sees one load during the search and after it.
-xo1 ra rb r pbias nbias ncas pcas vr vss hubal_ota
-xo2 ra rb r pbias nbias ncas pcas vr vss hubal_ota
-xo3 ra rb r pbias nbias ncas pcas vr vss hubal_ota
-xo4 ra rb r pbias nbias ncas pcas vr vss hubal_ota
+* four OTAs, so the ramp sees 4 gm on CR
+xo1 ra rb r pbr nbr ncas pcas vdd vss hubal_ota
+xo2 ra rb r pbr nbr ncas pcas vdd vss hubal_ota
+xo3 ra rb r pbr nbr ncas pcas vdd vss hubal_ota
+xo4 ra rb r pbr nbr ncas pcas vdd vss hubal_ota
 
 * CR 3.98 pF puts the threshold half an LSB above the filter's best code at typical, as the search truncates
 xcr ca cb cap_cmim w=51.5u l=51.5u
@@ -17,5 +16,4 @@ xcr ca cb cap_cmim w=51.5u l=51.5u
 xwr r vss cparasitic c=50f
 xwa ra vss cparasitic c=30f
 xwb rb vss cparasitic c=30f
-xwv vr vss cparasitic c=30f
 .ends hubal_replica

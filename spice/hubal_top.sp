@@ -17,6 +17,7 @@ xbrs rstb rst vdd vss sg13g2_buf_1
 xbcn connb conn vdd vss sg13g2_buf_1
 xbfl flpb flp vdd vss sg13g2_buf_1
 xbsw swpb swp vdd vss sg13g2_buf_1
+xipd pdn pdb vdd vss sg13g2_inv_1
 xirs rstn rstb vdd vss sg13g2_inv_1
 xicn connn connb vdd vss sg13g2_inv_1
 xifl flpn flpb vdd vss sg13g2_inv_1
@@ -31,7 +32,7 @@ xfilt vinp vinn vcm vout h pbias nbias ncas pcas vdd vss hubal_filter
 
 * calibration path
 xlad pdb t1 t0 tth vdd vss hubal_ladder
-xrep r t0 t1 pbias nbias ncas pcas rstb rstn connb connn flpb flpn swpb swpn pdb vdd vss hubal_replica
+xrep r t0 t1 pbias nbias ncas pcas rstb rstn connb connn flpb flpn swpb swpn pdb pdn vdd vss hubal_replica
 xcmp tth r pdb pref cmpa vdd vss hubal_comparator
 xbcm cmp cmpa vdd vss sg13g2_buf_1
 
