@@ -29,11 +29,13 @@ vo out cm 0
 vsink ssota 0 0
 
 * The tail sits inside the OTA, so a copy of it reads the current, drain held at the OTA's ts.
-xt1 tprobe pbias t1 vdd sg13_lv_pmos w=2.2u l=10u
-xt2 t1 pbias t2 vdd sg13_lv_pmos w=2.2u l=10u
-xt3 t2 pbias t3 vdd sg13_lv_pmos w=2.2u l=10u
-xt4 t3 pbias t4 vdd sg13_lv_pmos w=2.2u l=10u
-xt5 t4 pbias vdd vdd sg13_lv_pmos w=2.2u l=10u
+* The copy draws no mismatch, so that mismatch samples of this bench give the spread that the
+* shared chain puts on every tail at once.
+xt1 tprobe pbias t1 vdd sg13_lv_pmos w=2.2u l=10u mm_ok=0
+xt2 t1 pbias t2 vdd sg13_lv_pmos w=2.2u l=10u mm_ok=0
+xt3 t2 pbias t3 vdd sg13_lv_pmos w=2.2u l=10u mm_ok=0
+xt4 t3 pbias t4 vdd sg13_lv_pmos w=2.2u l=10u mm_ok=0
+xt5 t4 pbias vdd vdd sg13_lv_pmos w=2.2u l=10u mm_ok=0
 etail tprobe 0 xo.ts 0 1
 
 * gate loads of the other 17 OTAs
@@ -72,6 +74,14 @@ let sink_ratio12 = sink12 / tail12
 let sink_ratio31 = sink31 / tail31
 let divide_drift_pct = 100 * (divide31 - divide0) / divide12
 print divide0 divide12 divide31 divide_drift_pct sink_ratio0 sink_ratio12 sink_ratio31
+
+* reference check
+* A false operating point leaves the reference mirror off or the DAC units unequal, so the unit
+* current from the 40 base units must be near 0.27 nA and agree with the step from code 0 to 31.
+let unit_pa = 1e12 * tune0 / 40
+let step_pa = 1e12 * (tune31 - tune0) / 31
+let ref_ok = (unit_pa gt 200) * (unit_pa lt 350) * (abs(step_pa / unit_pa - 1) lt 0.1)
+print unit_pa step_pa ref_ok
 
 * operating point at code 12
 let tail_pa = tail12 * 1e12

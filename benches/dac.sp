@@ -45,6 +45,13 @@ let lsb_na = (i31_na - i0_na) / 31
 let idd_na = idd12 * 1e9
 print i0_na i12_na i31_na lsb_na idd_na
 
+* reference check
+* The 40 base units and the 31 switched ones are the same device on pref, so their currents agree
+* unless the operating point is false.
+let unit_na = i0_na / 40
+let ref_ok = (unit_na gt 0.2) * (unit_na lt 0.35) * (abs(lsb_na / unit_na - 1) lt 0.1)
+print unit_na ref_ok
+
 * The iout switches' off current can't be read at a pin, so we bound it. At code 0 their gate
 * current comes from d0n to d4n, and the rest (channel, drain junction) is no larger than what
 * the identical dump switches pass into vss at code 31, where their drains sit lower.

@@ -2,14 +2,30 @@
 .pins iref:in itune:in pref:out pbias:out nbias:out ncas:out pcas:out vdd:io vss:io
 
 * reference mirror
-MR iref iref vss vss nmos w=0.5u l=10u stack=3 ; 10 nA diode, W/L 0.017 keeps it saturated at ff 70 C
-MRO pref iref vss vss nmos w=0.5u l=10u stack=22 ; 3/22 of iref, 1.36 nA
-MPR pref pref vdd vdd pmos w=1u l=10u m=5 ; five DAC units, so 0.27 nA a unit
+* Every ratioed device is built from the same segment as its partner and ratioed by series and
+* parallel stacks, because the current per square moves by several percent with width.
+MR1 iref iref vss vss nmos w=0.5u l=10u stack=15 ; five stacks of 15, W/L 1/60 that MPD copies, 375 um2 for matching
+MR2 iref iref vss vss nmos w=0.5u l=10u stack=15
+MR3 iref iref vss vss nmos w=0.5u l=10u stack=15
+MR4 iref iref vss vss nmos w=0.5u l=10u stack=15
+MR5 iref iref vss vss nmos w=0.5u l=10u stack=15
+MRO1 pref iref vss vss nmos w=0.5u l=10u stack=30 ; three stacks of 30, 0.3 of iref for 11 units, 450 um2
+MRO2 pref iref vss vss nmos w=0.5u l=10u stack=30
+MRO3 pref iref vss vss nmos w=0.5u l=10u stack=30
+MPR pref pref vdd vdd pmos w=1u l=10u copies=11 ; 11 DAC units at 0.27 nA, 110 um2 against the DAC's 520
 
 * divide-down mirror
-MT itune itune vss vss nmos w=0.5u l=10u stack=2 ; Itune diode, 10 um2 because NMOS gate current at 0.2 V is 0.1 pA/um2
-MTO pbias itune vss vss nmos w=0.5u l=10u stack=16 ; Itune/8
-MPB pbias pbias vdd vdd pmos w=2.2u l=10u m=4 ; W/L of 20 OTA tails, so Itune/160 a tail, and 1.75 nA keeps the pbias gate current near 2.5%
+MT1 itune itune vss vss nmos w=1u l=10u stack=10 ; two stacks, W/L 0.02 keeps the diode saturated at ff 70 C, 200 um2
+MT2 itune itune vss vss nmos w=1u l=10u stack=10
+MTO pbias itune vss vss nmos w=1u l=10u stack=40 ; Itune/8, 400 um2
+MPB1 pbias pbias vdd vdd pmos w=2.2u l=10u stack=2 ; eight stacks of two tail segments, W/L of 20 tails, so Itune/160 a tail, 352 um2
+MPB2 pbias pbias vdd vdd pmos w=2.2u l=10u stack=2
+MPB3 pbias pbias vdd vdd pmos w=2.2u l=10u stack=2
+MPB4 pbias pbias vdd vdd pmos w=2.2u l=10u stack=2
+MPB5 pbias pbias vdd vdd pmos w=2.2u l=10u stack=2
+MPB6 pbias pbias vdd vdd pmos w=2.2u l=10u stack=2
+MPB7 pbias pbias vdd vdd pmos w=2.2u l=10u stack=2
+MPB8 pbias pbias vdd vdd pmos w=2.2u l=10u stack=2
 
 * nbias loop
 MRF replica pbias vdd vdd pmos w=1.6u l=10u stack=5 ; 0.75 of a tail, 1.6 um instead of 1.65 um for the narrow-width gain
