@@ -4,14 +4,12 @@
 * reference mirror
 * Every ratioed device is built from the same segment as its partner and ratioed by series and
 * parallel stacks, because the current per square moves by several percent with width.
-MR1 iref iref vss vss nmos w=0.5u l=10u stack=15 ; five stacks of 15, W/L 1/60 that MPD copies, 375 um2 for matching
-MR2 iref iref vss vss nmos w=0.5u l=10u stack=15
-MR3 iref iref vss vss nmos w=0.5u l=10u stack=15
-MR4 iref iref vss vss nmos w=0.5u l=10u stack=15
-MR5 iref iref vss vss nmos w=0.5u l=10u stack=15
-MRO1 pref iref vss vss nmos w=0.5u l=10u stack=30 ; three stacks of 30, 0.3 of iref for 11 units, 450 um2
-MRO2 pref iref vss vss nmos w=0.5u l=10u stack=30
-MRO3 pref iref vss vss nmos w=0.5u l=10u stack=30
+MR1 iref iref vss vss nmos w=0.5u l=10u stack=12 ; four stacks of 12, W/L 1/60 that MPD copies, 240 um2 for matching
+MR2 iref iref vss vss nmos w=0.5u l=10u stack=12
+MR3 iref iref vss vss nmos w=0.5u l=10u stack=12
+MR4 iref iref vss vss nmos w=0.5u l=10u stack=12
+MRO1 pref iref vss vss nmos w=0.5u l=10u stack=20 ; two stacks of 20, 0.3 of iref for 11 units, 200 um2, gate current at ff 70 C near 2% of iref
+MRO2 pref iref vss vss nmos w=0.5u l=10u stack=20
 MPR pref pref vdd vdd pmos w=1u l=10u copies=11 ; 11 DAC units at 0.27 nA, 110 um2 against the DAC's 520
 
 * divide-down mirror
