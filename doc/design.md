@@ -33,8 +33,8 @@ Ratios are set by numbers of identical segments, in series and in parallel, and 
 | MPR | 11 x 1u/10u PMOS | 3.0 nA | the DAC unit, so pref copies exactly; 11 units rather than 5 halve its error against the 52 units on at code 12 |
 | MB, MU0 to MU4 | 71 x 1u/10u PMOS | 0.27 nA a unit | 10 um2 units, unchanged |
 | MT | 2 parallel stacks of 10 x 1u/10u NMOS, 200 um2 | 14.1 nA | Itune diode, W/L 0.02 keeps it saturated at ff 70 C |
-| MTO | 40 x 1u/10u NMOS in series, 400 um2 | 1.76 nA | Itune/8 |
-| MPB | 8 parallel stacks of 2 x 2.2u/10u PMOS, 352 um2 | 1.76 nA | the tail's own segment, W/L of 20 tails |
+| MTO | 40 x 1u/10u NMOS in series, 400 um2 | 1.78 nA | Itune/8 |
+| MPB | 8 parallel stacks of 2 x 2.2u/10u PMOS, 352 um2 | 1.78 nA | the tail's own segment, W/L of 20 tails |
 | CPREF, CIREF | 2 pF, 1 pF cap_cmim | | hold pref and iref when the comparator switches |
 
 The mismatch of the chain alone was measured in hand runs with mismatch only in hubal_bias and hubal_dac, 60 seeded samples each, reading the tail through a copy without mismatch. The bias bench does the same for the whole chain when run on mismatch samples (`--samples N`), since its tail copy draws no mismatch.
@@ -47,9 +47,9 @@ The mismatch of the chain alone was measured in hand runs with mismatch only in 
 | MPB | 0.72% | 0.41% |
 | whole chain | 3.33% | 1.33% (120 samples) |
 
-With this chain the mismatch bench (`signoff sim signoff/hubal.toml mismatch --samples 20 -j 2`, typical, schematic) gives the lower edge from -2.17 to +6.06% (sigma 2.57%) and the upper from -2.91 to +3.26% (sigma 1.51%), against -5.7 to +10.7% and -7.5 to +8.6% before. The part common to both edges (sigma of their mean error) fell from 3.66 to 1.80%, and the differential part (sigma of half their difference) is 1.10%, as before. Most of what is left in the lower edge is the highpass OTAs' own mismatch, which the chain does not reach. Taking the differential part as the OTAs' own errors, the highpass section adds about 2.1% of its own and the paired lowpass section about 0.5%.
+With this chain the mismatch bench (`signoff sim signoff/hubal.toml mismatch --samples 20 -j 2`, typical, schematic) gives the lower edge from -2.92 to +3.60% (sigma 2.03%) and the upper from -2.55 to +4.08% (sigma 1.93%), against -5.7 to +10.7% and -7.5 to +8.6% with the first cut. The part common to both edges (sigma of their mean error) fell from 3.66 to 1.51%, and the differential part (sigma of half their difference) is 1.27%, against 1.03%. The two edges now correlate at 0.17 instead of 0.86. Note that 20 samples give each sigma only to about 16%, and that any change in the netlist redraws every sample, so single samples can't be compared between the two runs.
 
-The larger gates cost gate current when hot, where the kit's NMOS gate current is about ten times that at 27 C. At ff 1.32 V 70 C, MR receives 9.74 of the 10 nA and MT 15.58 of 15.82 nA (hand runs of the chain), and the tail at code 12 is 94.4 pA against 104.2 pA in the first cut (bias bench, fast_hot). At ff 1.08 V 70 C it is 89.0 pA against 96.2 pA, now 2.1% below the 90.9 pA at ss 1.08 V 70 C (`--corner slow_cold --at temp=70`). The search makes up the difference with more code, so ff with wcs capacitors at 70 C needs about one code more than the ss, wcs, 70 C crossing. At typical the tail is 0.5% lower than before and at slow_cold 3.3% higher. At the nominal code the lower tail at fast_hot also raises the noise bench's figure there (143.5 uVrms against 134.5 uVrms, measured with the first sizing of the new chain, whose fast_hot tail is within 0.4% of this one).
+The larger gates cost gate current when hot, where the kit's NMOS gate current is about ten times that at 27 C. At ff 1.32 V 70 C, MR receives 9.74 of the 10 nA and MT 15.58 of 15.82 nA (hand runs of the chain), and the tail at code 12 is 94.4 pA against 104.2 pA in the first cut (bias bench, fast_hot). At ff 1.08 V 70 C it is 89.0 pA against 96.2 pA, now 2.1% below the 90.9 pA at ss 1.08 V 70 C (`--corner slow_cold --at temp=70`). The search makes up the difference with more code, so ff with wcs capacitors at 70 C needs about one code more than the ss, wcs, 70 C crossing, where the search lands on code 29 of 31 (`signoff sim signoff/hubal.toml calibration --corner slow_cold --at temp=70`, 8.05 and 11.97 Hz). At typical the tail is 0.5% lower than before and at slow_cold 3.3% higher. At the nominal code the lower tail at fast_hot also raises the noise bench's figure there (143.5 uVrms against 134.5 uVrms, measured with the first sizing of the new chain, whose fast_hot tail is within 0.4% of this one).
 
 The larger MRO current adds 1.7 nA to the supply. The bias bench's supply reads 5.86 nA at typical against 4.20 nA before, which puts the IP near 65.2 nA.
 
