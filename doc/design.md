@@ -20,7 +20,55 @@ Thin-oxide gate current matters at these levels. A 100 um2 PMOS gate draws 0.4 t
 
 ## Bias and DAC
 
-iref (10 nA) sets the PMOS gate line pref of the DAC units, 0.27 nA each. The DAC gives Itune = (40 + code) x 0.27 nA into an NMOS diode, which feeds the pbias diode at Itune/8 so that each tail gets Itune/160. nbias cannot come from a diode, so a replica sink whose drain is held by an NMOS follower sets it, with a 0.3 pF dominant pole. ncas and pcas come from diode stacks that copy the OTA devices they bias.
+iref (10 nA) runs into the reference diode MR, and MRO copies 0.3 of it into MPR, eleven DAC units in parallel, which sets the PMOS gate line pref so that every unit carries 0.27 nA. The DAC gives Itune = (40 + code) x 0.27 nA into the NMOS diode MT. MTO copies Itune/8 into the pbias diode MPB, which has the W/L of 20 tails, so that each tail gets Itune/160. nbias cannot come from a diode, so a replica sink whose drain is held by an NMOS follower sets it, with a 0.3 pF dominant pole. ncas and pcas come from diode stacks that copy the OTA devices they bias.
+
+Every OTA takes its tail from this one chain, so a mismatch error anywhere in it moves all tails, and both band edges, together. No calibration corrects it in the mismatch row, so the chain is sized for a common sigma of the tail current under 1.5%. In weak inversion 1 mV of threshold is 3% of current, which makes that a matter of gate area: each NMOS diode and copy has 200 to 400 um2 and the PMOS diodes 110 and 352 um2, every copy its own instance.
+
+Ratios are set by numbers of identical segments, in series and in parallel, and never by width. The kit's current per square at a given Vgs moves with width. At tt 27 C an NMOS segment of 2.5 um width conducts 8% more per um of width than one of 0.5 um, and a PMOS segment of 2.2 um 10% less than one of 1 um (DC hand run of single 10 um segments), so a wide diode against a narrow copy would be off by that much. MR keeps the 0.5 um segment and W/L of 1/60, so that MPD in the nbias loop keeps its ratio to it.
+
+| Device | Size | Current, code 12, typical | Why |
+|---|---|---|---|
+| MR | 4 parallel stacks of 12 x 0.5u/10u NMOS, 240 um2 | 9.9 nA | reference diode, W/L 1/60 for MPD |
+| MRO | 2 parallel stacks of 20 x 0.5u/10u NMOS, 200 um2 | 3.0 nA | 0.3 of iref for 11 units; about the area of MR, which gives the least sigma for the total. Larger MR and MRO lose more of iref to gate current at ff 70 C and upset the whole IP's operating point at ss, wcs, 70 C |
+| MPR | 11 x 1u/10u PMOS | 3.0 nA | the DAC unit, so pref copies exactly; 11 units rather than 5 halve its error against the 52 units on at code 12 |
+| MB, MU0 to MU4 | 71 x 1u/10u PMOS | 0.27 nA a unit | 10 um2 units, unchanged |
+| MT | 2 parallel stacks of 10 x 1u/10u NMOS, 200 um2 | 14.1 nA | Itune diode, W/L 0.02 keeps it saturated at ff 70 C |
+| MTO | 40 x 1u/10u NMOS in series, 400 um2 | 1.78 nA | Itune/8 |
+| MPB | 8 parallel stacks of 2 x 2.2u/10u PMOS, 352 um2 | 1.78 nA | the tail's own segment, W/L of 20 tails |
+| CPREF, CIREF | 2 pF, 1 pF cap_cmim | | hold pref and iref when the comparator switches |
+
+The mismatch of the chain alone was measured in hand runs with mismatch only in hubal_bias and hubal_dac, 60 seeded samples each, reading the tail through a copy without mismatch. The bias bench does the same for the whole chain when run on mismatch samples (`--samples N`), since its tail copy draws no mismatch.
+
+| Mismatch in | Sigma of the tail, first cut | Sigma of the tail, now |
+|---|---|---|
+| MT, MTO | 2.56% | 0.70% |
+| MR, MRO | 1.99% | 0.81% |
+| MPR and the DAC units | 1.04% | 0.64% |
+| MPB | 0.72% | 0.41% |
+| whole chain | 3.33% | 1.33% (120 samples) |
+
+With this chain the mismatch bench (`signoff sim signoff/hubal.toml mismatch --samples 20 -j 2`, typical, schematic) gives the lower edge from -2.92 to +3.60% (sigma 2.03%) and the upper from -2.55 to +4.08% (sigma 1.93%), against -5.7 to +10.7% and -7.5 to +8.6% with the first cut. The part common to both edges (sigma of their mean error) fell from 3.66 to 1.51%, and the differential part (sigma of half their difference) is 1.27%, against 1.03%. The two edges now correlate at 0.17 instead of 0.86. Note that 20 samples give each sigma only to about 16%, and that any change in the netlist redraws every sample, so single samples can't be compared between the two runs.
+
+The larger gates cost gate current when hot, where the kit's NMOS gate current is about ten times that at 27 C. At ff 1.32 V 70 C, MR receives 9.74 of the 10 nA and MT 15.58 of 15.82 nA (hand runs of the chain), and the tail at code 12 is 94.4 pA against 104.2 pA in the first cut (bias bench, fast_hot). At ff 1.08 V 70 C it is 89.0 pA against 96.2 pA, now 2.1% below the 90.9 pA at ss 1.08 V 70 C (`--corner slow_cold --at temp=70`). The search makes up the difference with more code, so ff with wcs capacitors at 70 C needs about one code more than the ss, wcs, 70 C crossing, where the search lands on code 29 of 31 (`signoff sim signoff/hubal.toml calibration --corner slow_cold --at temp=70`, 8.05 and 11.97 Hz). At typical the tail is 0.5% lower than before and at slow_cold 3.3% higher. At the nominal code the lower tail at fast_hot also raises the noise bench's figure there (143.5 uVrms against 134.5 uVrms, measured with the first sizing of the new chain, whose fast_hot tail is within 0.4% of this one).
+
+The larger MRO current adds 1.7 nA to the supply. The bias bench's supply reads 5.86 nA at typical against 4.20 nA before, which puts the IP near 65.2 nA.
+
+| Figure (bias bench, code 12) | typical | slow_cold | fast_hot | ss 1.32 V 0 C | ff 1.08 V 70 C |
+|---|---|---|---|---|---|
+| divide ratio (160 tail / Itune) at codes 0, 12, 31 | 0.963, 0.966, 0.971 | 0.985, 0.987, 0.988 | 1.002, 0.982, 0.965 | 0.988, 0.990, 0.990 | 0.968, 0.955, 0.945 |
+| tail current | 86.6 pA | 88.0 pA | 94.4 pA | 88.6 pA | 89.0 pA |
+| sink ratio | 0.738 | 0.726 | 1.187 | 0.727 | 1.223 |
+| unit current (code 0 / 40) | 275.9 pA | 274.3 pA | 296.2 pA | 275.4 pA | 286.8 pA |
+| tail_left_pct | 0.31% | 0.01% | 0.02% | 0.21% | 0.02% |
+| bias block supply | 5.86 nA | 5.94 nA | 5.35 nA | 5.96 nA | 5.17 nA |
+
+| Figure (dac bench, 70 C) | typical | slow_cold | fast_hot | ss 1.32 V | ff 1.08 V |
+|---|---|---|---|---|---|
+| current at codes 0, 12, 31 | 11.17, 14.52, 19.82 nA | 11.06, 14.37, 19.62 nA | 11.85, 15.37, 20.94 nA | 11.13, 14.46, 19.73 nA | 11.48, 14.89, 20.31 nA |
+| LSB | 0.279 nA | 0.276 nA | 0.293 nA | 0.278 nA | 0.285 nA |
+| off-switch leakage | 3.0 pA, 0.011 LSB | 1.4 pA, 0.005 LSB | 10.3 pA, 0.035 LSB | 2.4 pA, 0.009 LSB | 6.0 pA, 0.021 LSB |
+
+The bias bench is run with `signoff sim signoff/hubal.toml bias --corner CORNER`, the crossings with `--corner slow_cold --at vdd=1.32` and `--corner fast_hot --at vdd=1.08`, and the dac bench the same way. The dac bench always runs at 70 C, where the off-switch leakage is largest. tail_left_pct is the share of a step from code 12 to 13 that is left 1 ms after it, and 1.8% would mean a time constant of 0.25 ms.
 
 ## Filter
 
@@ -46,9 +94,8 @@ The comparator has no series stack. The inner nodes of a stack float once it tur
 
 ## Known weaknesses
 
-- The operating point of hubal_top at ss 1.08 V 0 C fails every stepping method and ngspice's transient fallback leaves the bias chain off (pbias 0.97 V, nbias 1 mV), while the bias bench, which starts from a transient, and the ota bench are fine at that corner.
-- A maximum step above 20 us still ends the whole-IP transient with "timestep too small" at the reference node iref during the supply ramp (0.21 ms with 100 us at slow_cold), in the bias block's stacks.
-- At fast_hot the output noise is 134 uVrms and the THD -38 dB, both outside the limits, and the search lands 2 LSB from the best code.
+- A maximum step above 20 us still ends the whole-IP transient with "timestep too small" at the reference node iref during the supply ramp (0.21 ms with 100 us at slow_cold).
+- At fast_hot the output noise is 143.5 uVrms at the nominal code (134.5 uVrms with the first cut's bias chain) and the THD -38 dB, both outside the limits, and the search lands 2 LSB from the best code.
 - At ff 70 C nbias clamps near vss, so the sinks carry about 1.1 times the tail instead of 0.75. The fold current grows, which costs power and noise at that corner only.
 - The replica's pbias pass loads pbias differently during the search and after done (13 and -0.3 pA at typical, 59 and -28 pA at fast_hot), a calibration error of about a percent.
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, and its mirror has no stack, so its offset is larger than planned.
