@@ -84,7 +84,8 @@ def run(name, text, folder, timeout=3000):
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 BIAS_LINES = ("pref", "itune", "pbias", "nbias", "ncas", "pcas")
-IREF_DIODE = "@n.{prefix}xbias.xmr_1.nsg13_lv_nmos[ids]"
+# drain segment of each of the reference diode's parallel stacks
+IREF_DIODE = ["@n.{prefix}xbias.xmr%d_1.nsg13_lv_nmos[ids]" % stack for stack in range(1, 5)]
 TOP_NODES = ["vout", "xtop.h", "xtop.xfilt.a", "xtop.xfilt.b", "xtop.xfilt.p"]
 
 
@@ -129,7 +130,8 @@ def with_nodesets(body, lines):
 def op_probe(prefix=""):
     """Control lines that print the bias lines and the iref diode's current at the operating point."""
     nodes = " ".join(f"v({prefix}{line})" for line in BIAS_LINES)
-    return f"op\nprint {nodes}\nprint {IREF_DIODE.format(prefix=prefix)}"
+    diodes = " ".join(name.format(prefix=prefix) for name in IREF_DIODE)
+    return f"op\nprint {nodes}\nprint {diodes}"
 
 
 def check_op(log, held, prefix="", label="", iref=10e-9, line_tolerance=5e-3, iref_tolerance=0.05):
@@ -144,7 +146,8 @@ def check_op(log, held, prefix="", label="", iref=10e-9, line_tolerance=5e-3, ir
         report[f"op_{label}{line}_v"] = solved
         if abs(solved - held[node]) > line_tolerance:
             raise RunError(f"{node} at {solved:.4f} V against {held[node]:.4f} V with the filter held")
-    diode = values(log, IREF_DIODE.format(prefix=prefix))[IREF_DIODE.format(prefix=prefix)]
+    names = [name.format(prefix=prefix) for name in IREF_DIODE]
+    diode = sum(values(log, *names).values())
     report[f"op_{label}iref_diode_na"] = diode * 1e9
     if abs(diode / iref - 1) > iref_tolerance:
         raise RunError(f"the iref diode carries {diode * 1e9:.3f} nA of {iref * 1e9:.1f} nA")

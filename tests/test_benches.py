@@ -73,7 +73,7 @@ HELD = {"xtop.pref": 0.786, "xtop.itune": 0.285, "xtop.pbias": 0.794, "xtop.nbia
 
 def solved_log(shift=0.0, diode=9.986e-9, note=""):
     lines = [f"v({node}) = {value + (shift if node == 'xtop.pbias' else 0.0):.6e}" for node, value in HELD.items()]
-    lines.append(f"{deck.IREF_DIODE.format(prefix='xtop.')} = {diode:.6e}")
+    lines += [f"{name.format(prefix='xtop.')} = {diode / len(deck.IREF_DIODE):.6e}" for name in deck.IREF_DIODE]
     return note + "\n".join(lines) + "\n"
 
 
