@@ -39,7 +39,8 @@ etail tprobe 0 xo.ts 0 1
 * gate loads of the other 17 OTAs
 * Their gate current matters as much as their capacitance, because PMOS gates on pbias leak about 20 fA/um2.
 xlt vdd pbias vdd vdd sg13_lv_pmos w=2.2u l=10u m=80
-xls 0 nbias 0 0 sg13_lv_nmos w=0.3u l=10u m=272
+xls 0 nbias 0 0 sg13_lv_nmos w=0.4u l=10u m=238
+xlf 0 nbias 0 0 sg13_lv_nmos w=1u l=0.13u m=544
 vlc lc 0 0.3
 xlc lc ncas lc 0 sg13_lv_nmos w=0.5u l=5u m=34
 vlp lp 0 {vdd - 0.1}

@@ -32,6 +32,41 @@ op
 let offset_mv = (v(vbuf) - v(vnin)) * 1e3
 print offset_mv
 
+* branch currents of the buffer
+let tail_pa = abs(@n.xbuf.xmt_5.nsg13_lv_pmos[ids]) * 1e12
+let side1_pa = abs(@n.xbuf.xm1.nsg13_lv_pmos[ids]) * 1e12
+let side2_pa = abs(@n.xbuf.xm2.nsg13_lv_pmos[ids]) * 1e12
+let sink1_pa = abs(@n.xbuf.xms1_1.nsg13_lv_nmos[ids]) * 1e12
+let sink2_pa = abs(@n.xbuf.xms2_1.nsg13_lv_nmos[ids]) * 1e12
+let foot_pa = abs(@n.xbuf.xmsl_32.nsg13_lv_nmos[ids]) * 1e12
+let cascode1_pa = abs(@n.xbuf.xmc1.nsg13_lv_nmos[ids]) * 1e12
+let cascode2_pa = abs(@n.xbuf.xmc2.nsg13_lv_nmos[ids]) * 1e12
+let mirror1_pa = abs(@n.xbuf.xmm1_1.nsg13_lv_pmos[ids]) * 1e12
+let mirror2_pa = abs(@n.xbuf.xmm2_1.nsg13_lv_pmos[ids]) * 1e12
+print tail_pa side1_pa side2_pa sink1_pa sink2_pa foot_pa cascode1_pa cascode2_pa mirror1_pa mirror2_pa
+let sink_ratio = (sink1_pa + sink2_pa) / (2 * tail_pa)
+let mirror_ratio = (mirror1_pa + mirror2_pa) / (2 * tail_pa)
+let nbias_v = v(nbias)
+let sl_v = v(xbuf.sl)
+let a1_v = v(xbuf.a1)
+let ncas_v = v(ncas)
+let pcas_v = v(pcas)
+let e1_v = v(xbuf.e1)
+let b1_v = v(xbuf.b1)
+let ts_v = v(xbuf.ts)
+print sink_ratio mirror_ratio nbias_v sl_v a1_v ncas_v pcas_v e1_v b1_v ts_v
+
+* The operating point must carry iref in its diode and keep the fold's ratios.
+* A false one (a failed .op falls back to a short transient) voids the run, with no figure printed after it.
+let iref_diode_ratio = abs(@n.xbias.xmr_1.nsg13_lv_nmos[ids]) / 10n
+print iref_diode_ratio
+let op_good = (iref_diode_ratio gt 0.9) * (iref_diode_ratio lt 1.02) * (sink_ratio gt 0.6) * (sink_ratio lt 0.9) * (mirror_ratio gt 0.12) * (mirror_ratio lt 0.4)
+print op_good
+if op_good lt 1
+  echo "Error: false operating point"
+  quit 1
+end
+
 ac lin 1 1 1
 let gout_ps = abs(real(i(vo))) * 1e12
 print gout_ps
@@ -43,6 +78,10 @@ let gm = deriv(iout) / deriv(v(inp))
 meas tran gm_zero find gm at=0.3
 let gm_ns = gm_zero * 1e9
 print gm_ns
+* offset with the output held, free of the buffer's own input gate current
+meas tran iout_zero find iout at=0.3
+let offset_held_mv = 1e3 * iout_zero / gm_zero
+print offset_held_mv
 let gain_db = 20 * log10(gm_zero / ($gout * 1e-12))
 print gain_db
 let gm_half = gm_zero / 2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin of every OTA feedback loop of hubal_filter, each broken in turn with its real loads."""
+"""Phase margin of every OTA feedback loop of hubal_filter and of the nbias loop, each broken in turn with its real loads."""
 import sys
 from pathlib import Path
 
@@ -68,12 +68,90 @@ wrdata loop.txt real(ret) imag(ret)
 """
 
 
+NBIAS_BENCH = """
+{bias}
+vdd vdd 0 {{vdd}}
+iref vdd iref 10n
+vcm vcm 0 {{vcm}}
+* code 12
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 {{vdd}}
+vd3 d3 0 {{vdd}}
+vd4 d4 0 0
+vd0n d0n 0 {{vdd}}
+vd1n d1n 0 {{vdd}}
+vd2n d2n 0 0
+vd3n d3n 0 0
+vd4n d4n 0 {{vdd}}
+xdac d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n pref itune vdd 0 hubal_dac
+xbias iref itune pref pbias nbias ncas pcas vdd 0 tp replica hubal_bias_open
+xwnb nbias 0 cparasitic c=300f
+{loads}
+lbreak replica tp 1e12
+cbreak tp test 1
+vtest test 0 dc 0 ac 1
+.control
+op
+let iref_diode_ratio = abs(@n.xbias.xmr_1.nsg13_lv_nmos[ids]) / 10n
+let follower_v = v(replica) - v(nbias)
+print iref_diode_ratio follower_v
+ac dec 40 1 1meg
+let ret = -v(replica) / v(tp)
+wrdata loop.txt real(ret) imag(ret)
+.endc
+"""
+
+# ten filter OTAs and the four replica OTAs, whose sinks join nbias through a switch while calibrating
+NBIAS_LOADS = 14
+
+
+def opened_bias(netlist):
+    """hubal_bias with the follower's gate moved onto a test port and the replica node brought out."""
+    lines, inside, moved = [], False, 0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "hubal_bias"]:
+            inside = True
+            line = line.replace("hubal_bias", "hubal_bias_open", 1) + " tp replica"
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+            line = ".ends hubal_bias_open"
+        elif inside and words and words[0].upper().startswith("XMF"):
+            if words[2] != "replica":
+                raise deck.RunError(f"{words[0]} gate is {words[2]}, not replica")
+            words[2] = "tp"
+            line = " ".join(words)
+            moved += 1
+        if inside or line.startswith(".ends hubal_bias_open"):
+            lines.append(line)
+    if not moved:
+        raise deck.RunError("no follower MF in hubal_bias")
+    return "\n".join(lines)
+
+
+def nbias_margin(env, folder):
+    loads = "\n".join(f"xload{index} vcm vcm vcm pbias nbias ncas pcas vdd 0 hubal_ota" for index in range(NBIAS_LOADS))
+    body = NBIAS_BENCH.format(bias=opened_bias(env["netlist"]), loads=loads)
+    log = deck.run("loop_nbias", deck.compose("hubal_bias nbias loop", body, env), folder)
+    found = deck.values(log, "iref_diode_ratio", "follower_v")
+    print(f"nbias_iref_diode_ratio = {found['iref_diode_ratio']:.4f}")
+    print(f"nbias_follower_v = {found['follower_v']:.4f}")
+    if not 0.9 < found["iref_diode_ratio"] < 1.02 or found["follower_v"] <= 0:
+        raise deck.RunError("nbias loop: false operating point")
+    frequency, (real, imag) = measure.read_wrdata(folder / "loop.txt", 2)
+    margin, crossing = measure.phase_margin(frequency, real + 1j * imag)
+    print(f"pm_nbias_deg = {margin:.2f}")
+    print(f"fc_nbias_hz = {crossing:.1f}")
+    return margin
+
+
 def main():
     env = deck.environment()
     folder = Path(env["dir"])
+    margins = {"nbias": nbias_margin(env, folder)}
     source = (deck.ROOT / "spice" / "hubal_filter.sp").read_text()
     ports = next(line.split()[2:] for line in source.splitlines() if line.startswith(".subckt"))
-    margins = {}
     for name, (instances, pin, net) in LOOPS.items():
         ret = "" if net in ports else net
         body = BENCH.format(filter=opened(source, instances, pin, net), net=net, ret=ret)

@@ -12,20 +12,25 @@ MTO pbias itune vss vss nmos w=0.5u l=10u stack=16 ; Itune/8
 MPB pbias pbias vdd vdd pmos w=2.2u l=10u m=4 ; W/L of 20 OTA tails, so Itune/160 a tail, and 1.75 nA keeps the pbias gate current near 2.5%
 
 * nbias loop
-MRF replica pbias vdd vdd pmos w=1.6u l=10u stack=5 ; 0.75 of a tail, 1.6 um instead of 1.65 um for the narrow-width gain
-MRS replica nbias vss vss nmos w=0.3u l=10u stack=8 ; copy of the OTA sink
-MF vdd replica nbias vss nmos w=0.3u l=10u stack=8 ; follower, 0.19 V above nbias at 1 nA, 24 um2 so its gate takes about 1 pA
-MPD nbias iref vss vss nmos w=0.5u l=10u stack=30 ; 0.9 nA pull-down, sets the follower gm against 36 sink gates
-CC replica vss cmim w=14u l=14u ; 0.3 pF dominant pole, 1% overshoot and about 0.5 ms settling
+MRF1 replica pbias vdd vdd pmos w=1.45u l=10u stack=5 ; 0.66 to 0.7 of a tail, the sinks' share
+MRF2 replica pbias vdd vdd pmos w=1.45u l=10u stack=5 ; the second sink's share
+MRS1 replica nbias rsl vss nmos w=0.4u l=10u stack=7 ; copy of the OTA sinks and their foot
+MRS2 replica nbias rsl vss nmos w=0.4u l=10u stack=7
+MRL rsl nbias vss vss nmos w=1u l=0.13u stack=32
+MF vdd replica nbias vss nmos w=0.3u l=10u stack=8 ; follower, 24 um2 so its gate takes about 1 pA
+MPD nbias iref vss vss nmos w=0.5u l=10u stack=15 ; 2 nA pull-down at a fifth of the reference diode's W/L, sets the follower pole against the sink gates
+CC replica vss cmim w=20u l=20u ; 0.6 pF dominant pole, unity gain near 0.8 kHz against the follower pole near 2.4 kHz at ff 70 C
 
 * ncas
 MNF ncas pbias vdd vdd pmos w=2.2u l=10u stack=5 ; one tail current
-MNC ncas vss vss vdd pmos w=1u l=10u ; one PMOS Vsg above vss puts the sink drains at 0.28 to 0.35 V
+MNC ncas vss vss vdd pmos w=1u l=10u ; one PMOS Vsg above vss
 
 * pcas
-MPCT pcas_top pcas vdd vdd pmos w=0.4u l=10u stack=20 ; 1/50 of the cascode copy, so pcas_top sits 4 UT below vdd
-MPCC pcas pcas pcas_top vdd pmos w=0.5u l=5u ; copy of the OTA mirror cascode, its source tracks the mirror drains
-MPCK pcas nbias vss vss nmos w=0.3u l=10u stack=24 ; a third of a sink, the OTA mirror current
+MPCT pcas_top pcas vdd vdd pmos w=1.2u l=10u stack=10 ; 1/50 of the cascode copy, so pcas_top sits 4 UT below vdd
+MPCC pcas pcas pcas_top vdd pmos w=3u l=5u ; six OTA mirror cascodes in parallel at about eight times the mirror current, its source tracks the mirror drains
+MPCK1 pcas nbias psl vss nmos w=0.4u l=10u stack=7 ; copy of the OTA sinks and their foot
+MPCK2 pcas nbias psl vss nmos w=0.4u l=10u stack=7
+MPCL psl nbias vss vss nmos w=1u l=0.13u stack=32
 
 * decoupling
 CPREF pref vdd cmim w=36u l=36u ; 2 pF holds the DAC gate line when the comparator switches during a trial
