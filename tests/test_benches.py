@@ -56,6 +56,38 @@ def test_opened_refuses_a_wrong_net():
         stability.opened(FILTER, ["xg2"], 0, "h")
 
 
+CELLS = """.subckt hubal_ota inp inn out vdd vss
+XM1 a1 inp ts ts sg13_lv_pmos w=10u l=10u
+.ends
+.subckt hubal_bias iref itune nbias vdd vss
+XMRS1_1 replica nbias rsl vss sg13_lv_nmos w=0.4u l=10u
+XMF_1 vdd replica mf_1 vss sg13_lv_nmos w=0.3u l=10u
+XMF_2 mf_1 replica nbias vss sg13_lv_nmos w=0.3u l=10u
+.ends
+"""
+
+
+def test_opened_bias_moves_only_the_follower_gates(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    lines = stability.opened_bias(netlist).splitlines()
+    assert lines[0] == ".subckt hubal_bias_open iref itune nbias vdd vss tp replica"
+    assert "XMF_1 vdd tp mf_1 vss sg13_lv_nmos w=0.3u l=10u" in lines
+    assert "XMF_2 mf_1 tp nbias vss sg13_lv_nmos w=0.3u l=10u" in lines
+    assert "XMRS1_1 replica nbias rsl vss sg13_lv_nmos w=0.4u l=10u" in lines
+    assert lines[-1] == ".ends hubal_bias_open" and not any("hubal_ota" in line for line in lines)
+
+
+def test_opened_bias_without_a_follower_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.replace("XMF_1 vdd replica", "XMF_1 vdd other"))
+    with pytest.raises(deck.RunError):
+        stability.opened_bias(netlist)
+    netlist.write_text(CELLS.replace("XMF_1", "XMG_1").replace("XMF_2", "XMG_2"))
+    with pytest.raises(deck.RunError):
+        stability.opened_bias(netlist)
+
+
 def test_command_exits_1_with_the_reason(capsys):
     def failing():
         raise deck.RunError("no crossing")
