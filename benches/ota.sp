@@ -34,8 +34,8 @@ print offset_mv
 
 * branch currents of the buffer
 let tail_pa = abs(@n.xbuf.xmt_5.nsg13_lv_pmos[ids]) * 1e12
-let side1_pa = abs(@n.xbuf.xm1.nsg13_lv_pmos[ids]) * 1e12
-let side2_pa = abs(@n.xbuf.xm2.nsg13_lv_pmos[ids]) * 1e12
+let side1_pa = abs(@n.xbuf.xm1_1.nsg13_lv_pmos[ids]) * 1e12
+let side2_pa = abs(@n.xbuf.xm2_1.nsg13_lv_pmos[ids]) * 1e12
 let sink1_pa = abs(@n.xbuf.xms1_1.nsg13_lv_nmos[ids]) * 1e12
 let sink2_pa = abs(@n.xbuf.xms2_1.nsg13_lv_nmos[ids]) * 1e12
 let foot_pa = abs(@n.xbuf.xmsl_32.nsg13_lv_nmos[ids]) * 1e12

@@ -5,8 +5,8 @@
 MT ts pbias vdd vdd pmos w=2.2u l=10u stack=5 ; 88 pA tail, W/L 0.044 keeps its bias diode saturated at ff 70 C, 110 um2 for gm matching
 
 * input pair
-M1 a1 inp ts ts pmos w=10u l=10u ; 100 um2 for offset and flicker noise, any W/L works as no diode. Well on the tail, as a well at vdd leaks 20 pA into the drains at 70 C
-M2 a2 inn ts ts pmos w=10u l=10u ; matched to M1
+M1 a1 inp ts ts pmos w=5u l=10u stack=2 ; 100 um2 for offset and flicker noise, any W/L works as no diode. Well on the tail, as a well at vdd leaks 20 pA into the drains at 70 C
+M2 a2 inn ts ts pmos w=5u l=10u stack=2 ; matched to M1
 
 * folding sinks
 MS1 a1 nbias sl vss nmos w=0.4u l=10u stack=7 ; 0.66 of a tail, 28 um2 for matching. Their source sl rides 0.12 to 0.17 V above vss, so nbias may go below it
