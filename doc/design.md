@@ -11,25 +11,25 @@ The folding sinks are where the kit's NMOS leakage bites hardest. At ff 70 C a s
 | Device | Size | Current at code 12, typical | Why |
 |---|---|---|---|
 | tail MT | 5 x 2.2u/10u PMOS | 90 pA | sets gm; W/L 0.044 keeps its bias diode saturated at ff 70 C; 110 um2 for gm matching |
-| pair M1, M2 | 10u/10u PMOS, well on the tail | 44 pA each | offset and flicker; the well on the tail keeps its junction leakage out of the fold |
+| pair M1, M2 | 2 x 5u/10u PMOS, well on the tail | 44 pA each | 100 um2 for offset and flicker; the narrow width halves the drain junction and gate overlap at a1 and a2 |
 | sinks MS1, MS2 | 7 x 0.4u/10u NMOS on sl | 59 pA each, 0.66 of the tail | matching for the offset; their sum comes from the foot |
 | foot MSL | 32 x 1u/0.13u NMOS | 119 pA | halo segments, 7 pA of leakage at ff 70 C and zero Vgs; its mismatch is common to both sides |
 | cascodes MC, MP | 0.5u/5u | 14 pA | output resistance, gain 74 dB at typical |
 | mirror MM1, MM2 | 6 x 0.3u/10u PMOS | 14 pA | W/L 0.005 keeps the diode saturated; 18 um2 keeps the mirror pole high and its gate current near 1 pA at ff 70 C |
 
-The sinks run at 0.66 of the tail at typical and slow_cold and at 0.68 to 0.71 at ff 70 C, which leaves 0.15 to 0.17 of the tail in each cascode and mirror branch. That is below the 0.75 of the first cut on purpose. At a fixed gm each OTA's output noise power is the shot noise of the pair, the sinks and the mirror, which adds up to twice the sink current, so the lower ratio saves about 9% of noise power. The cost is linear range, which falls from 31 to 21 mV at typical, still twice the 10 mV peak that a 20 mVpp input puts across the first OTA.
+The sinks run at 0.66 of the tail at typical and slow_cold and at 0.68 to 0.71 at ff 70 C, which leaves 0.15 to 0.17 of the tail in each cascode and mirror branch. That is below the 0.75 of the first cut on purpose. At a fixed gm each OTA's output noise power is the shot noise of the pair, the sinks and the mirror, which adds up to twice the sink current, so the lower ratio saves about 9% of noise power. The cost is linear range, which falls from 31 to 22 mV at typical (19 mV at slow_cold), still about twice the 10 mV peak that a 20 mVpp input puts across the first OTA.
 
 Branch currents and figures at code 12 (ota bench on the buffer's operating point, `signoff sim signoff/hubal.toml ota --corner C`, schematic):
 
 | Corner | Tail | Sinks / tail | Mirror / tail | nbias | sl | gm | Gain | Offset, buffer | Offset, output held |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 90.3 pA | 0.655 | 0.158 | 0.239 V | 0.138 V | 1.37 nS | 73.6 dB | -0.61 mV | 0.19 mV |
-| slow_cold | 86.3 pA | 0.659 | 0.162 | 0.349 V | 0.169 V | 1.44 nS | 87.1 dB | -0.04 mV | |
-| fast_hot | 107.8 pA | 0.706 | 0.167 | 0.126 V | 0.116 V | 1.22 nS | 52.9 dB | -3.05 mV | 1.42 mV |
-| ss 1.32 V 0 C | 87.1 pA | 0.660 | 0.163 | 0.349 V | 0.169 V | 1.49 nS | 85.9 dB | -0.01 mV | |
-| ff 1.08 V 70 C | 101.6 pA | 0.683 | 0.148 | 0.122 V | 0.115 V | 1.08 nS | 52.9 dB | -4.68 mV | |
+| typical | 90.3 pA | 0.655 | 0.163 | 0.239 V | 0.138 V | 1.37 nS | 74.3 dB | -0.01 mV | -0.27 mV |
+| slow_cold | 86.3 pA | 0.659 | 0.163 | 0.349 V | 0.169 V | 1.45 nS | 85.0 dB | 0.11 mV | -0.06 mV |
+| fast_hot | 107.8 pA | 0.706 | 0.186 | 0.126 V | 0.116 V | 1.31 nS | 54.0 dB | -0.48 mV | 1.09 mV |
+| ss 1.32 V 0 C | 87.0 pA | 0.660 | 0.164 | 0.349 V | 0.169 V | 1.49 nS | 85.4 dB | 0.12 mV | -0.05 mV |
+| ff 1.08 V 70 C | 101.6 pA | 0.683 | 0.168 | 0.122 V | 0.115 V | 1.19 nS | 54.2 dB | -1.61 mV | 0.32 mV |
 
-At ff 70 C most of the buffer's offset is the input pair's own gate current. About 4 pA flows from the buffer's output into a2 through M2's gate, and a unity-gain buffer turns that into an offset. With the output held at vcm the systematic offset is 1.4 mV. The gain at ff 70 C stays near 53 dB because the long NMOS sinks have about 30 pS of output conductance there, which also costs about 7% of gm at the a1 and a2 nodes.
+The pair is two 5u/10u segments rather than one 10u/10u device. At ff 70 C each pair device's drain junction, in the well on the tail, leaks about 10 pA into a1 or a2 with a conductance near 30 pS, and its gate overlap passes a few pA from the input into the drain. In a unity-gain buffer the second one is an offset, and the first takes a share of the signal from the cascodes, whose gm is only 0.5 nS at 18 pA. Halving the width halves both. gm at fast_hot came back from 1.22 to 1.31 nS, the buffer's offset from -3.05 to -0.48 mV, and the highpass loop's margin at fast_hot from 59.9 to 61.0 deg. The gain at ff 70 C stays near 54 dB, set by the junctions at the output node.
 
 The bench checks its own operating point and stops without figures when the reference diode does not carry iref within 10%, the sinks fall outside 0.6 to 0.9 of the tail, or the mirror falls outside 0.12 to 0.4 of it.
 
@@ -63,6 +63,5 @@ The logic's outputs reach the switches and the DAC through kit buffers, and the 
 
 - slow_cold does not simulate as a whole IP. The operating point of hubal_top at ss 1.08 V 0 C fails every stepping method and ngspice's transient fallback leaves the bias chain off (pbias 0.97 V, nbias 1 mV), while the bias bench, which starts from a transient, and the ota bench are fine at that corner. The transients of the whole IP stop there with "timestep too small" at 16 ms.
 - The whole IP's operating point at typical (noise and stability benches) now fails every stepping method, as it already did at slow_cold. The first cut came through source stepping at typical by chance (doc/failures, whole-IP operating point at typical).
-- The highpass loop's phase margin at fast_hot is 59.9 deg, 0.15 deg below the first cut's 60.0 deg and below the limit (doc/failures, highpass margin at fast_hot).
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, so its offset sigma is near 1 mV, not 0.5 mV.
 - The logic's leakage in the supply figure is that of its netlist held after a reset, not in its done state.
