@@ -29,9 +29,6 @@ cbuf vbuf 0 2p
 
 .control
 op
-let offset_mv = (v(vbuf) - v(vnin)) * 1e3
-print offset_mv
-
 * branch currents of the buffer
 let tail_pa = abs(@n.xbuf.xmt_5.nsg13_lv_pmos[ids]) * 1e12
 let side1_pa = abs(@n.xbuf.xm1_1.nsg13_lv_pmos[ids]) * 1e12
@@ -57,7 +54,7 @@ let ts_v = v(xbuf.ts)
 print sink_ratio mirror_ratio nbias_v sl_v a1_v ncas_v pcas_v e1_v b1_v ts_v
 
 * The operating point must carry iref in its diode and keep the fold's ratios.
-* A false one (a failed .op falls back to a short transient) voids the run, with no figure printed after it.
+* A false one (a failed .op falls back to a short transient) stops the run, so none of its figures is judged.
 let iref_diode_ratio = abs(@n.xbias.xmr_1.nsg13_lv_nmos[ids]) / 10n
 print iref_diode_ratio
 let op_good = (iref_diode_ratio gt 0.9) * (iref_diode_ratio lt 1.02) * (sink_ratio gt 0.6) * (sink_ratio lt 0.9) * (mirror_ratio gt 0.12) * (mirror_ratio lt 0.4)
@@ -66,6 +63,8 @@ if op_good lt 1
   echo "Error: false operating point"
   quit 1
 end
+let offset_mv = (v(vbuf) - v(vnin)) * 1e3
+print offset_mv
 
 ac lin 1 1 1
 let gout_ps = abs(real(i(vo))) * 1e12
