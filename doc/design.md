@@ -31,7 +31,9 @@ Branch currents and figures at code 12 (ota bench on the buffer's operating poin
 
 The pair is two 5u/10u segments rather than one 10u/10u device. At ff 70 C each pair device's drain junction, in the well on the tail, leaks about 10 pA into a1 or a2 with a conductance near 30 pS, and its gate overlap passes a few pA from the input into the drain. In a unity-gain buffer the second one is an offset, and the first takes a share of the signal from the cascodes, whose gm is only 0.5 nS at 18 pA. Halving the width halves both. gm at fast_hot came back from 1.22 to 1.31 nS, the buffer's offset from -3.05 to -0.48 mV, and the highpass loop's margin at fast_hot from 59.9 to 61.0 deg. The gain at ff 70 C stays near 54 dB, set by the junctions at the output node.
 
-The bench checks its own operating point and stops without figures when the reference diode does not carry iref within 10%, the sinks fall outside 0.6 to 0.9 of the tail, or the mirror falls outside 0.12 to 0.4 of it.
+In four mismatch samples at typical (`signoff sim signoff/hubal.toml ota --corner typical --samples 4`) the sink ratio spans 0.59 to 0.70 and the mirror 9 to 19 pA, because each foot, the OTA's and the replica's, matches to about 5%. gm spreads by 1.0% (sigma) and the buffer's offset by 2 mV. A foot of twice the width and twice the segments would halve that spread at the same leakage, for 32 more devices in each OTA.
+
+The bench checks its own operating point and stops without figures when the reference diode does not carry iref within 10%, the sinks fall outside 0.55 to 0.9 of the tail, or the mirror outside 0.05 to 0.4 of it. The band is wide enough for the foot's mismatch and still catches a fallback state.
 
 Thin-oxide gate current matters at these levels. A 100 um2 PMOS gate draws 0.4 to 2 pA at the biases used here, an on NMOS switch far more. Bias diodes therefore run at several times the current of the devices they feed, and the ramp node of the replica sees only small gates (doc/failures, gate current on the bias lines).
 
@@ -63,5 +65,6 @@ The logic's outputs reach the switches and the DAC through kit buffers, and the 
 
 - slow_cold does not simulate as a whole IP. The operating point of hubal_top at ss 1.08 V 0 C fails every stepping method and ngspice's transient fallback leaves the bias chain off (pbias 0.97 V, nbias 1 mV), while the bias bench, which starts from a transient, and the ota bench are fine at that corner. The transients of the whole IP stop there with "timestep too small" at 16 ms.
 - The whole IP's operating point at typical (noise and stability benches) now fails every stepping method, as it already did at slow_cold. The first cut came through source stepping at typical by chance (doc/failures, whole-IP operating point at typical).
+- The whole-IP transients with the foot stop with "timestep too small": thd at typical near 3.9 ms (at the reference node) and at fast_hot at 15.3 ms, the first trial's decision (doc/failures, transients with the foot).
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, so its offset sigma is near 1 mV, not 0.5 mV.
 - The logic's leakage in the supply figure is that of its netlist held after a reset, not in its done state.
