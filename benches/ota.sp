@@ -55,7 +55,8 @@ print sink_ratio mirror_ratio nbias_v sl_v a1_v ncas_v pcas_v e1_v b1_v ts_v
 
 * The operating point must carry iref in its diode and keep the fold's ratios.
 * A false one (a failed .op falls back to a short transient) stops the run, so none of its figures is judged.
-let iref_diode_ratio = abs(@n.xbias.xmr_1.nsg13_lv_nmos[ids]) / 10n
+* drain segment of each of the reference diode's four stacks
+let iref_diode_ratio = (abs(@n.xbias.xmr1_1.nsg13_lv_nmos[ids]) + abs(@n.xbias.xmr2_1.nsg13_lv_nmos[ids]) + abs(@n.xbias.xmr3_1.nsg13_lv_nmos[ids]) + abs(@n.xbias.xmr4_1.nsg13_lv_nmos[ids])) / 10n
 print iref_diode_ratio
 let op_good = (iref_diode_ratio gt 0.9) * (iref_diode_ratio lt 1.02) * (sink_ratio gt 0.55) * (sink_ratio lt 0.9) * (mirror_ratio gt 0.05) * (mirror_ratio lt 0.4)
 print op_good

@@ -94,7 +94,7 @@ cbreak tp test 1
 vtest test 0 dc 0 ac 1
 .control
 op
-let iref_diode_ratio = abs(@n.xbias.xmr_1.nsg13_lv_nmos[ids]) / 10n
+let iref_diode_ratio = ({iref_sum}) / 10n
 let follower_v = v(replica) - v(nbias)
 print iref_diode_ratio follower_v
 ac dec 40 1 1meg
@@ -133,7 +133,8 @@ def opened_bias(netlist):
 
 def nbias_margin(env, folder):
     loads = "\n".join(f"xload{index} vcm vcm vcm pbias nbias ncas pcas vdd 0 hubal_ota" for index in range(NBIAS_LOADS))
-    body = NBIAS_BENCH.format(bias=opened_bias(env["netlist"]), loads=loads)
+    iref_sum = " + ".join(f"abs({name.format(prefix='')})" for name in deck.IREF_DIODE)
+    body = NBIAS_BENCH.format(bias=opened_bias(env["netlist"]), loads=loads, iref_sum=iref_sum)
     log = deck.run("loop_nbias", deck.compose("hubal_bias nbias loop", body, env), folder)
     found = deck.values(log, "iref_diode_ratio", "follower_v")
     print(f"nbias_iref_diode_ratio = {found['iref_diode_ratio']:.4f}")
