@@ -146,7 +146,7 @@ def test_with_nodesets_goes_ahead_of_the_control_section():
         deck.with_nodesets("r1 a 0 1\n", ".nodeset v(a)=0.5")
 
 
-CELLS = """.SUBCKT hubal_cal clk rst_n VDD VSS
+LOGIC_CELLS = """.SUBCKT hubal_cal clk rst_n VDD VSS
 X0 code_2_ 1 VDD VSS sg13g2_inv_1
 X1 done clk 5 rst_n VDD VSS sg13g2_dfrbpq_1
 X2 1 clk 6 rst_n VDD VSS sg13g2_dfrbpq_1
@@ -168,7 +168,7 @@ def test_parse_state_refuses_unknown_or_unfinished(text):
 
 
 def test_flop_conditions_take_named_and_inverted_outputs():
-    text = logic_leak.flop_conditions(CELLS, {"done": 1, "code_2_": 1, "phase_1_": 0}, 1.2)
+    text = logic_leak.flop_conditions(LOGIC_CELLS, {"done": 1, "code_2_": 1, "phase_1_": 0}, 1.2)
     lines = text.splitlines()
     assert len(lines) == 3
     assert "v(xcal.done)=1.2 v(xcal.x1.net5)=1.2" in lines[0] and "v(xcal.x1.net1)=0.0" in lines[0]
@@ -179,6 +179,6 @@ def test_flop_conditions_take_named_and_inverted_outputs():
 
 def test_flop_conditions_refuse_a_flop_without_a_register():
     with pytest.raises(deck.RunError):
-        logic_leak.flop_conditions(CELLS, {"done": 1, "phase_1_": 0}, 1.2)
+        logic_leak.flop_conditions(LOGIC_CELLS, {"done": 1, "phase_1_": 0}, 1.2)
     with pytest.raises(deck.RunError):
-        logic_leak.flop_conditions(CELLS.replace("dfrbpq", "dlhq"), {"done": 1}, 1.2)
+        logic_leak.flop_conditions(LOGIC_CELLS.replace("dfrbpq", "dlhq"), {"done": 1}, 1.2)
