@@ -73,23 +73,38 @@ def flop_conditions(netlist, state, vdd, instance="xcal"):
     return "\n".join(conditions)
 
 
+def expected_code(state):
+    return sum(state[f"code_{bit}_"] << bit for bit in range(5))
+
+
+def check_done(found, state):
+    """The netlist's outputs against the RTL's done state."""
+    code = expected_code(state)
+    if abs(found["code_final"] - code) > 0.1 or found["done_level"] < 0.9 or found["pd_level"] < 0.9:
+        raise deck.RunError(f"the netlist left its done state: code {found['code_final']:.2f} of {code}, "
+                            f"done {found['done_level']:.2f}, pd {found['pd_level']:.2f}")
+
+
 def measure(env, folder):
-    """Run the leakage deck from the done state; returns the log."""
+    """Run the leakage deck from the done state; returns its figures, checked against that state."""
     if not NETLIST.is_file():
         raise deck.RunError(f"{NETLIST}: no such file (run make rtl)")
-    conditions = flop_conditions(NETLIST.read_text(), done_state(folder), float(env["vdd"]))
+    state = done_state(folder)
+    if expected_code(state) == 12:
+        raise deck.RunError("the done state holds the nominal code, so it can't be told from a reset")
+    conditions = flop_conditions(NETLIST.read_text(), state, float(env["vdd"]))
     lines = (deck.ROOT / "benches" / "logic_leak.sp").read_text().splitlines()[1:]
     body = "\n".join(line for line in lines if line.strip().lower() != ".end")
     body = body.replace("* done-state flip-flops", "* done-state flip-flops\n" + conditions)
-    return deck.run("logic_leak", deck.compose("hubal_cal supply current", body, env, stdcells=True), folder)
+    log = deck.run("logic_leak", deck.compose("hubal_cal supply current", body, env, stdcells=True), folder)
+    found = deck.values(log, "idd_na", "idd_clocked_na", "code_final", "done_level", "pd_level")
+    check_done(found, state)
+    return found
 
 
 def main():
     env = deck.environment()
-    log = measure(env, Path(env["dir"]))
-    found = deck.values(log, "idd_na", "idd_clocked_na", "code_final", "done_level", "pd_level")
-    if round(found["code_final"]) == 12 or found["done_level"] < 0.9 or found["pd_level"] < 0.9:
-        raise deck.RunError(f"the netlist is not in its done state ({found})")
+    found = measure(env, Path(env["dir"]))
     for name in ("idd_na", "idd_clocked_na", "code_final"):
         print(f"{name} = {found[name]:.4f}")
 

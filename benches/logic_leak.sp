@@ -18,9 +18,9 @@ clc conn 0 5f
 clf flp 0 5f
 cls swp 0 5f
 
-* inputs as after a search, clock stopped low until two 1 MHz periods from 20 us
+* inputs as after a search, clock stopped low until two 1 MHz periods with 100 ns edges from 20 us
 * The clock's charge per period is taken at 1 MHz to keep the run short and scaled to 4.096 kHz.
-vclk clk_a 0 pulse(0 {vdd} 20u 20n 20n 0.48u 1u 2)
+vclk clk_a 0 pulse(0 {vdd} 20u 100n 100n 0.4u 1u 2)
 rclk clk_a clk 1k
 vrstn rst_n 0 {vdd}
 ven cal_en 0 {vdd}
@@ -31,9 +31,10 @@ vcmp cmp 0 0
 .control
 set num_threads=1
 save vdd#branch vdd done pd code0 code1 code2 code3 code4
-* The flip-flops start from their done state, and kit cells need steps near 1e-19 s at their edges,
-* while the smallest step is 1e-11 of the largest.
-tran 10n 22.5u 0 10n uic
+* The operating point is solved with every flip-flop's nodes held at their done state (.ic without uic),
+* which keeps the state at ff 70 C where a start from zero nodes flipped a latch in the first step.
+* Kit cells need steps near 1e-19 s at their edges, and the smallest step is 1e-11 of the largest.
+tran 10n 22.5u 0 10n
 
 meas tran idd_stopped avg vdd#branch from=10u to=20u
 let idd_na = -idd_stopped * 1e9

@@ -26,7 +26,7 @@ def main():
     found = deck.values(log, "time_ms", "code_cal", "idd_analog_na")
 
     # the logic's kit-cell netlist in its done state, at the same corner
-    leak = deck.values(logic_leak.measure(env, folder), "idd_na", "idd_clocked_na")
+    leak = logic_leak.measure(env, folder)
     logic = leak["idd_na"]
 
     time, (vout,) = measure.read_wrdata(folder / "top_vout.txt", 1)

@@ -182,3 +182,13 @@ def test_flop_conditions_refuse_a_flop_without_a_register():
         logic_leak.flop_conditions(LOGIC_CELLS, {"done": 1, "phase_1_": 0}, 1.2)
     with pytest.raises(deck.RunError):
         logic_leak.flop_conditions(LOGIC_CELLS.replace("dfrbpq", "dlhq"), {"done": 1}, 1.2)
+
+
+def test_check_done_compares_with_the_rtl_state():
+    state = logic_leak.parse_state("code=11111 done=1 pd=1")
+    logic_leak.check_done({"code_final": 31.0, "done_level": 1.0, "pd_level": 1.0}, state)
+    for found in ({"code_final": 27.0, "done_level": 1.0, "pd_level": 1.0},
+                  {"code_final": 31.0, "done_level": 0.0, "pd_level": 1.0},
+                  {"code_final": 31.0, "done_level": 1.0, "pd_level": 0.02}):
+        with pytest.raises(deck.RunError):
+            logic_leak.check_done(found, state)
