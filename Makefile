@@ -6,8 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all netlist schematics rtl test check signoff clean
+.PHONY: all netlist schematics rtl layout test check signoff clean
 
 all: netlist rtl
 
@@ -26,6 +28,15 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 
 rtl:
 	rtl/build.sh
+
+layout: $(LAYOUTS)
+
+# Each script writes build/layout/CELL.gds itself; stdin is closed so that Magic exits on a script error.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
 signoff: netlist rtl
 	signoff run signoff/hubal.toml
