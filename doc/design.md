@@ -92,6 +92,58 @@ The logic's outputs reach the switches and the DAC through kit buffers, and the 
 
 The comparator has no series stack. The inner nodes of a stack float once it turns off, and at a decision ngspice could not follow them (doc/failures, comparator decisions stalled the transient). The mirror's small area costs offset, which the comparator bench prints with the delay at the replica's ramp slope (150 mV in 16 clock periods).
 
+## Drawn core
+
+hubal_dac is drawn by layout/hubal_dac.tcl, which places the kit's Magic generators (sg13_lv_pmos) and draws every wire by coordinates; `make layout` runs it into build/layout/hubal_dac.gds. The block is 89.8 x 49.3 um (4431 um²), with the unit array on top, a band of buses under it and the ten steering switches along the bottom.
+
+The 71 live units (1u/10u, each its own instance, 11.3 x 1.68 um) sit in a 5 x 15 inner array at a pitch of 12 x 2 um, with their gates along x. Bit 0 takes the centre unit, and every other bit and the base units come in pairs placed point-symmetric about it, so each group's centroid is the array's centre. The pairs were chosen so that each group's mean x² and y² stay close to the whole array's (within 6.2% for bits 2 to 4 and the base), which also cancels most of a quadratic gradient. Bit 1's two units can only sample one distance. The map, top row first (B base, 0 to 4 the bit, D dummy):
+
+```
+D4B4D
+BB2BB
+34BB3
+BB31B
+BBBB4
+4B3BB
+BB4B4
+24042
+4B4BB
+BB3B4
+4BBBB
+B13BB
+3BB43
+BB2BB
+D4B4D
+```
+
+The four inner corners are dummies, and a ring of 44 more surrounds the inner array, so the block holds 7 x 17 units in all (83.3 x 33.7 um). Every dummy has its gate, drain and source on vdd, and LVS drops them.
+
+Each of the five inner columns carries up to eight vertical Metal3 tracks (steer0 to steer4, iout, pref, vdd), each only as long as its last unit. A unit reaches the track of its drain net and the vdd track with Metal2 stubs drawn across its channel, and its gate with a Via2 on the generator's Metal2 gate strip. The tracks drop onto eight Metal2 buses under the array. pref, iout and vdd run out to the left edge, so pref enters in one straight trunk and rises into each column.
+
+The switch pair of bit k (MDk on the left, MSk on the right) sits under the gap right of column k, with the two devices' facing terminals joined as the steering node. Its steering node and the iout side rise on Metal3 through that gap to their buses, and the dump side drops to the substrate ring. The generator's gate contact on the 0.15u/0.5u switch breaks M1.b, so the script draws its own below the device (doc/failures, DAC switch gate contact), and the gates run down on Metal2 to their pins.
+
+An n-well tie ring (ntap) encloses the array, the buses and the switches in one n-well, and an ntap strip under the array keeps every PMOS within 17.4 um of a well tie. A substrate tie ring (ptap) outside the well is the vss port. The cell has no N+ outside the well, so LU.b holds trivially.
+
+| Port | Edge | Layer |
+|---|---|---|
+| pref, iout, vdd | left, on their buses | Metal2 |
+| vss | left side of the substrate ring | Metal1 |
+| d0 to d4, d0n to d4n | bottom, at x = 11.23 + 12k (dk) and 13.53 + 12k (dkn) | Metal2 |
+
+`make layout && signoff run signoff/hubal_core.toml` checks the drawn DAC: DRC passes with no violation, LVS matches 81 devices and 14 ports, and the extraction finds 404.7 fF of wiring capacitance. `python3 layout/rules.py build/layout/hubal_dac.gds` finds no LU.b or wide-metal violation. The configuration's leakage row runs the dac bench on the extracted DAC with hubal_bias still schematic, so it stays open until the bias block is drawn:
+
+| dac bench at 70 C | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| off-switch leakage, extracted DAC | 2.4 pA, 0.009 LSB | 1.2 pA, 0.005 LSB | 7.2 pA, 0.025 LSB |
+| off-switch leakage, schematic | 3.0 pA, 0.011 LSB | 1.4 pA, 0.005 LSB | 10.3 pA, 0.035 LSB |
+| unit current, extracted / schematic | 0.278 / 0.279 nA | 0.2765 / 0.2765 nA | 0.290 / 0.296 nA |
+
+The extracted values come from that run, the schematic ones from `signoff sim signoff/hubal_core.toml dac --corner CORNER --schematic --at temp=70`. The extracted netlist gives every device its drawn junction areas with pre_layout=0, and both parts of the leakage (gate current at code 0, dump current at code 31) come out lower than in the schematic.
+
+![hubal_dac layout](plots/hubal_dac_layout.png)
+
+The picture is made from the GDS by `python3 doc/plots/layout_png.py build/layout/hubal_dac.gds doc/plots/hubal_dac_layout.png`.
+
 ## Known weaknesses
 
 - A maximum step above 20 us still ends the whole-IP transient with "timestep too small" at the reference node iref during the supply ramp (0.21 ms with 100 us at slow_cold).
