@@ -87,17 +87,16 @@ proc vwire {layer x y1 y2} {
 # Contacts stop short of the corners, where Metal1 would not overlap them enough.
 proc ring {diffusion contact x1 y1 x2 y2 width} {
     set inset [expr {($width - 0.3) / 2}]
-    set w $width
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] \
-                           $x1 [expr {$y2 - $w}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + $w}] $y2 \
-                           [expr {$x2 - $w}] $y1 $x2 $y2] {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
+                           $x1 [expr {$y2 - $width}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $width}] $y2 \
+                           [expr {$x2 - $width}] $y1 $x2 $y2] {
         rect $diffusion $a $b $c $d
         rect metal1 [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
         if {$c - $a > $d - $b} {
-            rect $contact [expr {$a + $w + 0.2}] [expr {$b + $inset}] [expr {$c - $w - 0.2}] [expr {$d - $inset}]
+            rect $contact [expr {$a + $width + 0.2}] [expr {$b + $inset}] [expr {$c - $width - 0.2}] [expr {$d - $inset}]
         } else {
-            rect $contact [expr {$a + $inset}] [expr {$b + $w + 0.2}] [expr {$c - $inset}] [expr {$d - $w - 0.2}]
+            rect $contact [expr {$a + $inset}] [expr {$b + $width + 0.2}] [expr {$c - $inset}] [expr {$d - $width - 0.2}]
         }
     }
 }
