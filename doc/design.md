@@ -116,7 +116,7 @@ BB2BB
 D4B4D
 ```
 
-The four inner corners are dummies, and a ring of 44 more surrounds the inner array, so the block holds 7 x 17 units in all (83.3 x 33.7 um). Every dummy has its gate, drain and source on vdd, and LVS drops them.
+The four inner corners are dummies, and a ring of 44 more surrounds the inner array, so the array holds 7 x 17 units in all (83.3 x 33.7 um). Every dummy has its gate, drain and source on vdd, and LVS drops them.
 
 Each of the five inner columns carries up to eight vertical Metal3 tracks (steer0 to steer4, iout, pref, vdd), each only as long as its last unit. A unit reaches the track of its drain net and the vdd track with Metal2 stubs drawn across its channel, and its gate with a Via2 on the generator's Metal2 gate strip. The tracks drop onto eight Metal2 buses under the array. pref, iout and vdd run out to the left edge, so pref enters in one straight trunk and rises into each column.
 
