@@ -1,13 +1,41 @@
 * hubal_dac: output current at codes 0, 12 and 31, LSB and off-switch leakage
 
-* supplies and reference
+* supplies
 vdd vdd 0 {vdd}
 vdac dacvdd 0 {vdd}
 vdump dump 0 0
-iref vdd iref 10n
 
-* DAC into its real load
-xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
+* pref as hubal_bias makes it: 3 nA into eleven DAC units as diodes, held by 2 pF
+* The bias block itself is left out, so the bench runs with the drawn DAC alone as well.
+ipref pref 0 3n
+xr1 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr2 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr3 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr4 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr5 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr6 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr7 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr8 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr9 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr10 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+xr11 pref pref vdd vdd sg13_lv_pmos w=1u l=10u
+cpref pref vdd 2p
+
+* load: the Itune diode of hubal_bias, two parallel stacks of ten 1u/10u NMOS
+.subckt itune_stack top bottom
+xs1 top top s1 bottom sg13_lv_nmos w=1u l=10u
+xs2 s1 top s2 bottom sg13_lv_nmos w=1u l=10u
+xs3 s2 top s3 bottom sg13_lv_nmos w=1u l=10u
+xs4 s3 top s4 bottom sg13_lv_nmos w=1u l=10u
+xs5 s4 top s5 bottom sg13_lv_nmos w=1u l=10u
+xs6 s5 top s6 bottom sg13_lv_nmos w=1u l=10u
+xs7 s6 top s7 bottom sg13_lv_nmos w=1u l=10u
+xs8 s7 top s8 bottom sg13_lv_nmos w=1u l=10u
+xs9 s8 top s9 bottom sg13_lv_nmos w=1u l=10u
+xs10 s9 top bottom bottom sg13_lv_nmos w=1u l=10u
+.ends itune_stack
+xt1 itune 0 itune_stack
+xt2 itune 0 itune_stack
 vout iout itune 0
 xdac d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n pref iout dacvdd dump hubal_dac
 
