@@ -8,9 +8,8 @@ vt1 t1 0 {vcm + 0.015}
 
 * state A: conn, flp low, swp low, pd low, r driven
 vra ra_r 0 {vcm - 0.1}
-vpba pba 0 {pb}
 vnba nba 0 {nb}
-xa 0 vdd vdd 0 0 vdd 0 vdd 0 vdd ra_r a_ca a_cb t0 t1 a_ra a_rb pba a_pbr nba a_nbr vdd 0 hubal_switches
+xa 0 vdd vdd 0 0 vdd 0 vdd 0 vdd ra_r a_ca a_cb t0 t1 a_ra a_rb nba a_nbr vdd 0 hubal_switches
 rla1 a_ca 0 1g
 rla2 a_cb 0 1g
 rla3 a_ra 0 1g
@@ -18,16 +17,15 @@ rla4 a_rb 0 1g
 
 * state B: conn, flp high, swp high, pd high, r driven
 vrb rb_r 0 {vcm - 0.1}
-vpbb pbb 0 {pb}
 vnbb nbb 0 {nb}
-xb 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 rb_r b_ca b_cb t0 t1 b_ra b_rb pbb b_pbr nbb b_nbr vdd 0 hubal_switches
+xb 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 rb_r b_ca b_cb t0 t1 b_ra b_rb nbb b_nbr vdd 0 hubal_switches
 rlb1 b_ca 0 1g
 rlb2 b_cb 0 1g
 rlb3 b_ra 0 1g
 rlb4 b_rb 0 1g
 
 * state C: rst high, conn low
-xc vdd 0 0 vdd 0 vdd 0 vdd 0 vdd c_r c_ca c_cb t0 t1 c_ra c_rb pba c_pbr nba c_nbr vdd 0 hubal_switches
+xc vdd 0 0 vdd 0 vdd 0 vdd 0 vdd c_r c_ca c_cb t0 t1 c_ra c_rb nba c_nbr vdd 0 hubal_switches
 rlc1 c_r 0 1g
 rlc2 c_ca 0 1g
 rlc3 c_cb 0 1g
@@ -36,34 +34,54 @@ rlc3 c_cb 0 1g
 vlr lr 0 {vcm - 0.15}
 vlca lca 0 {vcm + 0.1}
 vlcb lcb 0 {vcm - 0.1}
-xl 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd lr lca lcb t0 t1 l_ra l_rb pba l_pbr nba l_nbr vdd 0 hubal_switches
+xl 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd lr lca lcb t0 t1 l_ra l_rb nba l_nbr vdd 0 hubal_switches
 
 * charge injection: rst opens at 10 us, conn at 30 us, CR of 4 pF
 vrst rst 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 vrstn rstn 0 pwl(0 0 10u 0 10.001u {vdd})
 vconn conn 0 pwl(0 {vdd} 30u {vdd} 30.001u 0)
 vconnn connn 0 pwl(0 0 30u 0 30.001u {vdd})
-xq rst rstn conn connn 0 vdd 0 vdd 0 vdd q_r q_ca q_cb t0 t1 q_ra q_rb pba q_pbr nba q_nbr vdd 0 hubal_switches
+xq rst rstn conn connn 0 vdd 0 vdd 0 vdd q_r q_ca q_cb t0 t1 q_ra q_rb nba q_nbr vdd 0 hubal_switches
 ccr q_ca q_cb 4p
 cpr q_r 0 0.2p
 
+.include $ROOT/spice/hubal_replica.sp
+
+* whole replica on the bias lines, searching (warm-up state) and after done, ladder taps at their
+* powered-down level
+vpbs pbs 0 {pb}
+vnbs nbs 0 {nb}
+vpbd pbd 0 {pb}
+vnbd nbd 0 {nb}
+vnc nc 0 0.3
+vpc pc 0 {vdd - 0.26}
+vtd td 0 0.005
+vt1d t1d 0 0.005
+xrs rs t0 t1 pbs nbs nc pc vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 hubal_replica
+xrd rd td t1d pbd nbd nc pc vdd 0 vdd 0 0 vdd 0 vdd vdd 0 vdd 0 hubal_replica
+
 .control
 op
-let a_ok = (abs(v(a_ca) - v(ra_r)) lt 1m) * (abs(v(a_cb) - v(t0)) lt 1m) * (abs(v(a_ra) - v(t1)) lt 1m) * (abs(v(a_rb) - v(t0)) lt 1m) * (abs(v(a_pbr) - v(pba)) lt 1m) * (abs(v(a_nbr) - v(nba)) lt 1m)
-let b_ok = (abs(v(b_ca) - v(t0)) lt 1m) * (abs(v(b_cb) - v(rb_r)) lt 1m) * (abs(v(b_ra) - v(t0)) lt 1m) * (abs(v(b_rb) - v(t1)) lt 1m) * (abs(v(b_pbr) - v(vdd)) lt 10m) * (abs(v(b_nbr)) lt 1m)
+let a_ok = (abs(v(a_ca) - v(ra_r)) lt 1m) * (abs(v(a_cb) - v(t0)) lt 1m) * (abs(v(a_ra) - v(t1)) lt 1m) * (abs(v(a_rb) - v(t0)) lt 1m) * (abs(v(a_nbr) - v(nba)) lt 1m)
+let b_ok = (abs(v(b_ca) - v(t0)) lt 1m) * (abs(v(b_cb) - v(rb_r)) lt 1m) * (abs(v(b_ra) - v(t0)) lt 1m) * (abs(v(b_rb) - v(t1)) lt 1m) * (abs(v(b_nbr)) lt 1m)
 let c_ok = (abs(v(c_r) - v(t0)) lt 1m) * (abs(v(c_ca)) lt 0.1) * (abs(v(c_cb)) lt 0.1)
 print a_ok b_ok c_ok
-print v(a_ca) v(a_cb) v(a_ra) v(a_rb) v(a_pbr) v(a_nbr)
-print v(b_ca) v(b_cb) v(b_ra) v(b_rb) v(b_pbr) v(b_nbr)
+print v(a_ca) v(a_cb) v(a_ra) v(a_rb) v(a_nbr)
+print v(b_ca) v(b_cb) v(b_ra) v(b_rb) v(b_nbr)
 print v(c_r) v(c_ca) v(c_cb)
 let leak_r_pa = -1e12 * i(vlr)
 let leak_ca_pa = -1e12 * i(vlca)
 let leak_cb_pa = -1e12 * i(vlcb)
-let pbias_on_pa = -1e12 * i(vpba)
 let nbias_on_pa = -1e12 * i(vnba)
-let pbias_pd_pa = -1e12 * i(vpbb)
 let nbias_pd_pa = -1e12 * i(vnbb)
-print leak_r_pa leak_ca_pa leak_cb_pa pbias_on_pa nbias_on_pa pbias_pd_pa nbias_pd_pa
+print leak_r_pa leak_ca_pa leak_cb_pa nbias_on_pa nbias_pd_pa
+let pbias_search_pa = -1e12 * i(vpbs)
+let pbias_done_pa = -1e12 * i(vpbd)
+let nbias_search_pa = -1e12 * i(vnbs)
+let nbias_done_pa = -1e12 * i(vnbd)
+let pbias_step_pa = pbias_done_pa - pbias_search_pa
+let nbias_step_pa = nbias_done_pa - nbias_search_pa
+print pbias_search_pa pbias_done_pa pbias_step_pa nbias_search_pa nbias_done_pa nbias_step_pa
 
 tran 10n 50u
 meas tran r_before find v(q_r) at=9.9u

@@ -1,5 +1,5 @@
 * hubal_switches: reset, flip, swap and power-down switches of the calibration replica
-.pins rst:in rstn:in conn:in connn:in flp:in flpn:in swp:in swpn:in pd:in pdn:in r:io ca:io cb:io t0:io t1:io ra:io rb:io pbias:in pbr:out nbias:in nbr:out vdd:io vss:io
+.pins rst:in rstn:in conn:in connn:in flp:in flpn:in swp:in swpn:in pd:in pdn:in r:io ca:io cb:io t0:io t1:io ra:io rb:io nbias:in nbr:out vdd:io vss:io
 
 * reset, r to t0
 MRN r rst t0 vss nmos w=0.15u l=0.13u ; minimum size, an on NMOS of 0.15u/0.5u tunnels 5 pA from its gate into the channel, at 0.13u only 50 fA
@@ -33,11 +33,9 @@ MSB0P rb swp t0 vdd pmos w=0.15u l=0.13u ; pairs with MSB0N
 MSB1N rb swp t1 vss nmos w=0.15u l=0.13u ; rb to t1 with swp high
 MSB1P rb swpn t1 vdd pmos w=0.15u l=0.13u ; pairs with MSB1N
 
-* tail bias of the replica
-MPB pbr pd pbias vdd pmos w=0.15u l=1u ; PMOS pass, an NMOS cannot pass pbias within 0.2 V of vdd. 0.15 um2 keeps its on-state gate current near 5 pA and its off leak near 0.4 pA at typical
-MPU pbr pdn vdd vdd pmos w=0.15u l=10u stack=4 ; pull-up with pd high, zero Vgs otherwise, so W/L 0.004 to keep its leakage off pbias
-
 * sink bias of the replica
+* The replica's tails stay on pbias in both modes, so pbias sees the same gates. Cutting the sinks
+* here starves the tails once pd is high.
 MNB1 nbr pdn nm vss nmos w=0.15u l=0.13u stack=4 ; NMOS pass, as nbias sits too close to vss for a PMOS. Short, as a long one tunnels nA from its gate into nbias
 MNB2 nm pdn nbias vss nmos w=0.15u l=0.13u ; sees negative Vgs when off and sets the leakage into nbias
 MNM nm pdn vdd vdd pmos w=0.15u l=10u stack=2 ; lifts nm with pd high, so MNB2 is held off by nbias itself rather than at zero Vgs
