@@ -14,9 +14,19 @@ SEARCH = """
 .include {root}/benches/common/calibrate.inc
 vinp vinp vcm 0
 vinn vinn vcm 0
+
+* copy of an OTA tail on pbias, drain held 0.35 V below vdd
+xtc1 tcopy xtop.pbias tc1 vdd sg13_lv_pmos w=2.2u l=10u
+xtc2 tc1 xtop.pbias tc2 vdd sg13_lv_pmos w=2.2u l=10u
+xtc3 tc2 xtop.pbias tc3 vdd sg13_lv_pmos w=2.2u l=10u
+xtc4 tc3 xtop.pbias tc4 vdd sg13_lv_pmos w=2.2u l=10u
+xtc5 tc4 xtop.pbias vdd vdd sg13_lv_pmos w=2.2u l=10u
+vtail vdd tcopy 0.35
+
 .control
-save c0 c1 c2 c3 c4 done pd vdd r tth
+save c0 c1 c2 c3 c4 done pd vdd i(vtail)
 tran 10u 64m 0 20u
+wrdata search_tail.txt i(vtail) v(c0) v(c1) v(c2) v(c3) v(c4) v(pd) v(vdd)
 meas tran t_done when v(done)=0.6 rise=1
 let time_ms = (t_done - {cal_en}) * 1e3
 meas tran bit0 find v(c0) at=63m
@@ -50,6 +60,44 @@ let highpass = mag(v(xtop.h) / v(sig))
 let lowpass = mag(v(vout) / v(xtop.h))
 wrdata code_{code}.txt highpass lowpass
 destroy all"""
+
+
+def tail_currents(path, code):
+    """Tail copy current in pA while the search holds code, and after done.
+
+    The tail follows the code, so the search figure is taken only while the search holds the final
+    code, over the settled second half of each such stretch.
+    """
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            continue
+        if len(numbers) == 16:
+            rows.append((numbers[0], abs(numbers[1]), numbers[3:12:2], numbers[13], numbers[15]))
+    stretches, current = [], []
+    for time, tail, bits, pd, vdd in rows:
+        held = sum((bit > vdd / 2) << k for k, bit in enumerate(bits))
+        if pd < vdd / 2 and held == code and time > 2.5e-3:
+            current.append((time, tail))
+        elif current:
+            stretches.append(current)
+            current = []
+    if current:
+        stretches.append(current)
+    weighted, span = 0.0, 0.0
+    for stretch in stretches:
+        start = (stretch[0][0] + stretch[-1][0]) / 2
+        settled = [point for point in stretch if point[0] >= start]
+        for (t0, i0), (t1, i1) in zip(settled, settled[1:]):
+            weighted += (i0 + i1) / 2 * (t1 - t0)
+            span += t1 - t0
+    done = [tail for time, tail, _, pd, vdd in rows if time >= 62e-3 and pd > vdd / 2]
+    if span < 1e-3 or not done:
+        return None, (sum(done) / len(done) * 1e12 if done else None)
+    return weighted / span * 1e12, sum(done) / len(done) * 1e12
 
 
 def edges_at_codes(env, folder, codes, tag):
@@ -93,6 +141,7 @@ def main():
         low_code, high_code = max(0, best - 2), min(31, best + 2)
     else:
         raise deck.RunError("no best code found within 16 windows")
+    tail_search, tail_done = tail_currents(folder / "search_tail.txt", code_cal)
     low, high = edges[code_cal]
     low_nominal, high_nominal = edges[NOMINAL]
 
@@ -106,6 +155,14 @@ def main():
     print(f"high_edge_untrimmed_hz = {high_nominal:.4f}")
     print(f"low_edge_best_hz = {edges[best][0]:.4f}")
     print(f"high_edge_best_hz = {edges[best][1]:.4f}")
+    if tail_done is None:
+        raise deck.RunError("pd is not high after done")
+    if tail_search is None:
+        print(f"the search never held code {code_cal} for 1 ms, so tail_search_pa is not measured")
+    else:
+        print(f"tail_search_pa = {tail_search:.3f}")
+        print(f"tail_shift_pct = {100 * (tail_search / tail_done - 1):.3f}")
+    print(f"tail_done_pa = {tail_done:.3f}")
 
 
 if __name__ == "__main__":
