@@ -25,7 +25,7 @@ vtail vdd tcopy 0.35
 
 .control
 save c0 c1 c2 c3 c4 done pd vdd i(vtail)
-tran 10u 64m 0 20u
+tran 10u 64m 0 10u
 wrdata search_tail.txt i(vtail) v(c0) v(c1) v(c2) v(c3) v(c4) v(pd) v(vdd)
 meas tran t_done when v(done)=0.6 rise=1
 let time_ms = (t_done - {cal_en}) * 1e3
