@@ -45,21 +45,6 @@ xq rst rstn conn connn 0 vdd 0 vdd 0 vdd q_r q_ca q_cb t0 t1 q_ra q_rb nba q_nbr
 ccr q_ca q_cb 4p
 cpr q_r 0 0.2p
 
-.include $ROOT/spice/hubal_replica.sp
-
-* whole replica on the bias lines, searching (warm-up state) and after done, ladder taps at their
-* powered-down level
-vpbs pbs 0 {pb}
-vnbs nbs 0 {nb}
-vpbd pbd 0 {pb}
-vnbd nbd 0 {nb}
-vnc nc 0 0.3
-vpc pc 0 {vdd - 0.26}
-vtd td 0 0.005
-vt1d t1d 0 0.005
-xrs rs t0 t1 pbs nbs nc pc vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 hubal_replica
-xrd rd td t1d pbd nbd nc pc vdd 0 vdd 0 0 vdd 0 vdd vdd 0 vdd 0 hubal_replica
-
 .control
 op
 let a_ok = (abs(v(a_ca) - v(ra_r)) lt 1m) * (abs(v(a_cb) - v(t0)) lt 1m) * (abs(v(a_ra) - v(t1)) lt 1m) * (abs(v(a_rb) - v(t0)) lt 1m) * (abs(v(a_nbr) - v(nba)) lt 1m)
@@ -75,13 +60,6 @@ let leak_cb_pa = -1e12 * i(vlcb)
 let nbias_on_pa = -1e12 * i(vnba)
 let nbias_pd_pa = -1e12 * i(vnbb)
 print leak_r_pa leak_ca_pa leak_cb_pa nbias_on_pa nbias_pd_pa
-let pbias_search_pa = -1e12 * i(vpbs)
-let pbias_done_pa = -1e12 * i(vpbd)
-let nbias_search_pa = -1e12 * i(vnbs)
-let nbias_done_pa = -1e12 * i(vnbd)
-let pbias_step_pa = pbias_done_pa - pbias_search_pa
-let nbias_step_pa = nbias_done_pa - nbias_search_pa
-print pbias_search_pa pbias_done_pa pbias_step_pa nbias_search_pa nbias_done_pa nbias_step_pa
 
 tran 10n 50u
 meas tran r_before find v(q_r) at=9.9u

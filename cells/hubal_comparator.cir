@@ -20,7 +20,7 @@ MK2 x2 pref st vdd pmos w=1u l=10u ; matched to MK1, their mismatch adds 0.1 mV 
 * second stage
 MSWB sb pd vdd vdd pmos w=0.5u l=10u ; off with pd high, one device as MSWT
 MB y pref sb vdd pmos w=1u l=10u copies=8 ; 8 units, 2.2 nA. At ff 70 C MN already sinks about 1.1 nA with x2 at its floor and about 4 nA at balance, and 8 units sit between the two
-MN y x2 vss vss nmos w=0.15u l=10u ; one device, as an off stack floats before each decision. W/L 0.015 leaks about 0.2 nA at ff 70 C, under MB
+MN y x2 vss vss nmos w=0.15u l=10u ; one device, as an off stack floats before each decision. W/L 0.015 is the smallest single device and still leaks about 1.1 nA at ff 70 C with x2 at its floor
 
 * output NOR with pd clamp
 MO1 o1 pd vdd vdd pmos w=0.3u l=10u ; cuts the pull-up with pd high, long as it leaks at zero Vgs

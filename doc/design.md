@@ -30,7 +30,7 @@ The highpass is the four-OTA loop of the plan, with G3 inverting. The lowpass is
 
 The replica's four OTAs integrate a 15 mV step from the ladder onto CR (3.98 pF). A trial resets CR, ramps for 16 clocks, swaps the replica inputs and disconnects CR for 4 clocks while the OTAs settle, reconnects CR flipped and ramps for 16 more. The flip cancels the replica's offset and any constant leakage on the ramp node to first order. The comparator then says whether the ramp passed Vth = 150 mV, and a pass clears the trial bit. Five trials after 16 clocks of warm-up take 221 clocks, 54 ms.
 
-The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its bias is cut by a PMOS in each source. The replica's tail and sink lines are parked at the rails through pass switches, which load pbias differently in the two modes (doc/failures, replica load on pbias changes with pd).
+The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its bias is cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
 
 ### Comparator
 
@@ -40,16 +40,24 @@ The logic's outputs reach the switches and the DAC through kit buffers, and the 
 | pair M1, M2 | 4u/4u PMOS, well on the tail | 2.7 nA each | small gate on the ramp node |
 | mirror ML1, ML2 | 2 x 0.15u/10u NMOS a side | 3 nA | no series stack |
 | keep-alive MK1, MK2 | one DAC unit a side | 0.27 nA | neither mirror side turns fully off |
-| second stage MB, MN | 4 DAC units, 0.15u/10u NMOS | 1.1 nA | small channel charge taken from pref |
+| second stage MB, MN | 8 DAC units, 0.15u/10u NMOS | 2.2 nA | above MN's leakage at ff 70 C, which is about 1.1 nA with x2 at its floor |
 
-The comparator has no series stack. The inner nodes of a stack float once it turns off, and at a decision ngspice could not follow them (doc/failures, comparator decisions stalled the transient). The mirror's small area costs offset, which the comparator bench prints with the delay at the replica's ramp slope (150 mV in 16 clock periods).
+The comparator has no series stack. The inner nodes of a stack float once it turns off, and at a decision ngspice could not follow them (doc/failures, comparator decisions stalled the transient). The mirror's small area costs offset, which the comparator bench prints with the delay at the replica's ramp slope (150 mV in 16 clock periods). With four units in MB the second stage sat at MN's leakage floor at ff 70 C and the search ended at code 0 (doc/failures, comparator second stage at its leakage floor).
+
+| Corner | Offset | Delay | Supply on | Command |
+|---|---|---|---|---|
+| typical | -0.009 mV | 21.3 us | 7.2 nA | `signoff sim signoff/hubal.toml comparator --corner typical` |
+| slow_cold | 0.045 mV | 21.7 us | 5.8 nA | `signoff sim signoff/hubal.toml comparator --corner slow_cold` |
+| fast_hot | -0.38 mV | 40.3 us | 115 nA | `signoff sim signoff/hubal.toml comparator --corner fast_hot` |
+
+At fast_hot y does not reach the rail, so the output NOR draws most of the 115 nA while the comparator is on.
 
 ## Known weaknesses
 
 - The operating point of hubal_top at ss 1.08 V 0 C fails every stepping method and ngspice's transient fallback leaves the bias chain off (pbias 0.97 V, nbias 1 mV), while the bias bench, which starts from a transient, and the ota bench are fine at that corner.
 - A maximum step above 20 us still ends the whole-IP transient with "timestep too small" at the reference node iref during the supply ramp (0.21 ms with 100 us at slow_cold), in the bias block's stacks.
-- At fast_hot the output noise is 134 uVrms and the THD -38 dB, both outside the limits, and the search lands 2 LSB from the best code.
+- At fast_hot the output noise is 134 uVrms and the THD -38 dB, both outside the limits.
 - At ff 70 C nbias clamps near vss, so the sinks carry about 1.1 times the tail instead of 0.75. The fold current grows, which costs power and noise at that corner only.
-- The replica's pbias pass loads pbias differently during the search and after done (13 and -0.3 pA at typical, 59 and -28 pA at fast_hot), a calibration error of about a percent.
+- The comparator's pref devices load pref differently while it is on and after done, so the DAC's current moves by 1.2 to 1.5% at typical and 6.3% at fast_hot between the search and use (doc/failures, comparator load on pref changes with pd).
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, and its mirror has no stack, so its offset is larger than planned.
 - The logic's leakage in the supply figure is that of its netlist held after a reset, not in its done state.
