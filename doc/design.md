@@ -30,6 +30,16 @@ The highpass is the four-OTA loop of the plan, with G3 inverting. The lowpass is
 
 The replica's four OTAs integrate a 15 mV step from the ladder onto CR (3.98 pF). A trial resets CR, ramps for 16 clocks, swaps the replica inputs and disconnects CR for 4 clocks while the OTAs settle, reconnects CR flipped and ramps for 16 more. The flip cancels the replica's offset and any constant leakage on the ramp node to first order. The comparator then says whether the ramp passed Vth = 150 mV, and a pass clears the trial bit. Five trials after 16 clocks of warm-up take 221 clocks, 54 ms.
 
+The search at each corner (`signoff sim signoff/hubal.toml calibration --corner CORNER --at temp=T`, schematic):
+
+| Corner | Time | Code | Best code | Low edge | High edge | Tail copy, search / done |
+|---|---|---|---|---|---|---|
+| typical, 27 C | 54.28 ms | 12 | 11 | 8.30 Hz | 12.08 Hz | 87.7 / 89.0 pA |
+| fast_hot, 70 C | 54.52 ms | 11 | 11 | 8.16 Hz | 11.83 Hz | 105.2 / 112.2 pA |
+| slow_cold, 0 C | 54.52 ms | 16 | not measured | not measured | not measured | not measured |
+
+At slow_cold the operating point of the small-signal decks was not found directly, so the edges there are missing (doc/failures, section edges at slow_cold without an operating point). The fast_hot row was run with a 20 us maximum step, the others with 10 us.
+
 The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its bias is cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
 
 ### Comparator
