@@ -30,22 +30,21 @@ foreach net $buses {
     dict set bus_y $net [expr {2.5 + 0.8 * [lsearch $buses $net]}]
 }
 set bus_left 3.5
-set bus_right 66.8
+set bus_right 54.0
 
 # columns: device centre x, bottom of the first row
 set base_y 16.5
 set pair_x 9.45
-set tail_x 26.85
-set mirror_x 39.65
-set sink_x 57.5
+set mirror_x 26.85
+set sink_x 44.7
 
 # wells and ties
 set pair_well {2.0 14.7 16.9 54.3}
 set pair_ring {2.5 15.2 16.4 53.8}
-set vdd_well {19.4 14.7 47.1 39.5}
-set vdd_ring {19.9 15.2 46.6 39.0}
-set ptap_box {1.0 1.0 68.0 55.8}
-set ptap_strip_x 47.6
+set vdd_well {19.4 14.7 34.3 55.5}
+set vdd_ring {19.9 15.2 33.8 55.0}
+set ptap_box {1.0 1.0 55.2 56.5}
+set ptap_strip_x 34.8
 set tap_width 0.5
 
 proc rect {layer x1 y1 x2 y2} {
@@ -184,18 +183,13 @@ foreach segment [list $first_a $first_b $second_b $second_a] gate {inp inn inn i
 lappend rows {pair ts ts ts}
 set pair_top [column $pair_x $base_y {a1 -4.0 m1_1 -3.2 a2 -2.4 m2_1 -1.6 ts -0.8 inp 0.8 inn 1.6} $rows]
 
-# tail beside the pair
-set rows {}
-foreach segment [chain ts vdd mt 5] {
-    lappend rows [list tail {*}$segment pbias]
-}
-column $tail_x $base_y {mt_1 -4.0 mt_2 -3.2 mt_3 -4.0 mt_4 -3.2 vdd -2.4 pbias 0.0 ts 2.4} $rows
-
-# mirror cascodes, then the mirror in common centroid
-set tracks {e1 -1.6 b1 -0.8 pcas 0.0 e2 0.8 out 1.6 vdd -2.4}
+# mirror cascodes, the mirror in common centroid, and the tail above it beside the pair,
+# all in the vdd well on twelve tracks 0.75 um apart
+set tracks {vdd -2.625 e1 -1.875 b1 -1.125 pcas -0.375 e2 0.375 out 1.125 pbias 1.875 ts 2.625}
 for {set k 1} {$k < 6} {incr k} {
-    dict set tracks mm1_$k [expr {$k % 2 ? -4.0 : -3.2}]
-    dict set tracks mm2_$k [expr {$k % 2 ? 4.0 : 3.2}]
+    dict set tracks mm1_$k [expr {$k % 2 ? -4.125 : -3.375}]
+    dict set tracks mm2_$k [expr {$k % 2 ? 4.125 : 3.375}]
+    dict set tracks mt_$k [expr {$k % 2 ? -4.125 : -3.375}]
 }
 set rows [list {mcas e1 b1 pcas} {mcas e2 out pcas} {mirror vdd vdd vdd}]
 set side(A) [chain e1 vdd mm1 6]
@@ -205,6 +199,9 @@ foreach kind [split $mirror_order ""] {
     lappend rows [list mirror {*}$segment b1]
 }
 lappend rows {mirror vdd vdd vdd}
+foreach segment [chain ts vdd mt 5] {
+    lappend rows [list tail {*}$segment pbias]
+}
 column $mirror_x $base_y $tracks $rows
 
 # folded cascodes, then the sinks in common centroid with a dummy at the centre
@@ -260,7 +257,7 @@ rect nwell {*}$vdd_well
 ring nsd nsc {*}$vdd_ring $tap_width
 
 # Each well ring is tied from its track where the track crosses the ring's bottom side.
-foreach {x ring} [list [expr {$pair_x - 0.8}] $pair_ring [expr {$tail_x - 2.4}] $vdd_ring] {
+foreach {x ring} [list [expr {$pair_x - 0.8}] $pair_ring [expr {$mirror_x - 2.625}] $vdd_ring] {
     set y [expr {[lindex $ring 1] + $tap_width / 2}]
     via via2 $x $y
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.65}] [expr {$y + 0.15}]
