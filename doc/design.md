@@ -173,6 +173,52 @@ The extracted values come from that run, the schematic ones from `signoff sim si
 
 The picture is made from the GDS by `python3 doc/plots/layout_png.py build/layout/hubal_dac.gds doc/plots/hubal_dac_layout.png`.
 
+### hubal_ota
+
+hubal_ota is drawn by layout/hubal_ota.tcl in the same way. Every segment of a stack is its own generator device with its channel along x, and the segments are stacked in columns at a row pitch of w + 1 um. Each column carries one vertical Metal3 track per net, and each segment reaches the tracks of its two terminal nets with Metal2 stubs and the track of its gate with a Via2 on the generator's Metal2 gate strip. The stubs take the lower-x net on the left terminal, so a segment's two stubs never meet. The inner nodes of a stack alternate between two tracks, and nets that leave a column drop to fourteen Metal2 buses under the columns. The block is 55.2 x 55.6 um (3069 um²).
+
+From left to right the cell holds three columns:
+
+- the input pair in its own n-well, one segment row in ABBA order with a dummy at each end,
+- the vdd well with the mirror cascodes MP1 and MP2 at the bottom, the mirror above them and the tail stack MT on top, beside the pair,
+- after a substrate tie strip, the folded cascodes MC1 and MC2, the sinks and the foot on top.
+
+The segments of each matched group are placed in one column, bottom up (A the first device, B the second, D a dummy). Positions are counted in rows from the first segment above the bottom dummy:
+
+| Group | Order | Mean position, A / B | Mean square, A / B |
+|---|---|---|---|
+| pair M1, M2 (5u/10u) | D ABBA D | 2.5 / 2.5 | 8.5 / 6.5 |
+| mirror MM1, MM2 (0.3u/10u) | D ABBABAABABBA D | 6.5 / 6.5 | 54.5 / 53.8 |
+| sinks MS1, MS2 (0.4u/10u) | D ABABBAB D ABAABAB D | 8 / 8 | 84 / 84 |
+
+The mirror order is symmetric about the middle of its column. Seven segments a side cannot be placed symmetrically, so the sinks have a dummy at their centre and an order in which both sides have the same mean and mean square of position, which cancels a linear and a quadratic gradient along the column. Every dummy has its gate, drain and source on the rail of its group (ts for the pair, vdd for the mirror, vss for the sinks), and LVS drops them.
+
+The foot MSL is one generator device of 32 fingers (nf 32 with conn_gates 1). The generator lets neighbouring fingers share one contacted diffusion and joins no source to a drain, so Magic extracts 32 devices of 1u/0.13u in series, which LVS matches to the schematic's 32 segments. Its two ends reach tracks 9 um either side of the column, outside the chain, because a stub across the chain would short its inner diffusions.
+
+The pair's n-well is tied to ts by its own ntap ring, and the vdd well has another, each fed by a Via1 where its track crosses the ring's bottom side. The two wells are 2.5 um apart (NW.b1 asks for 1.8 um between wells on different nets). A ptap ring around the whole cell is the vss port, and a ptap strip between the vdd well and the NMOS column keeps every N+ area within 10 um of a substrate tie (LU.b allows 20 um).
+
+| Port | Edge | Layer |
+|---|---|---|
+| vss, vdd, inp, inn, pbias, nbias, ncas, pcas, out | left, on their buses at y = 2.5 + 0.8k in that order | Metal2 |
+| vss | also the substrate ring | Metal1 |
+
+`make layout && signoff run signoff/hubal_core.toml` checks the drawn OTA: DRC passes with no violation, LVS matches 71 devices and 9 ports, and the extraction finds 344.7 fF of wiring capacitance. `python3 layout/rules.py build/layout/hubal_ota.gds` finds no LU.b or wide-metal violation.
+
+The configuration's OTA row runs the ota_core bench, because the ota bench takes its bias from hubal_bias, which has no layout yet, and signoff does not judge a drawn cell on a bench that holds an undrawn one. ota_core biases one OTA from fixtures of kit devices copied from hubal_bias at code 12: 1.76 nA into a copy of MPB for pbias, copies of the ncas and pcas stacks, and a copy of the nbias replica loop (MRF, MRS, MRL, MF, MPD and CC, with MPD's gate on a copy of the reference diode). With the inputs and the output held at vcm it prints gm_ns from an .ac at 0.1 Hz. The tail is taken as 1/20 of the pbias current, and the OTA's supply current less its output current is what its sinks carry, so the bench stops when the sink ratio leaves 0.55 to 0.9 or the mirror ratio 0.05 to 0.4, as the ota bench does. The row asks for gm between 1.0 and 1.8 nS at every corner:
+
+| ota_core bench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| gm, extracted | 1.362 nS | 1.489 nS | 1.102 nS |
+| gm, schematic | 1.349 nS | 1.486 nS | 1.079 nS |
+| sinks / tail, extracted | 0.672 | 0.669 | 0.733 |
+| sinks / tail, schematic | 0.675 | 0.670 | 0.729 |
+
+The extracted values come from that run, the schematic ones from `signoff sim signoff/hubal_core.toml ota_core --schematic`. gm at fast_hot is lower than in the ota bench (1.31 nS) because the fixture holds pbias at its nominal current at every corner, which gives an 88 pA tail, while the full bias chain gives 108 pA at ff 70 C.
+
+![hubal_ota layout](plots/hubal_ota_layout.png)
+
+The picture is made by `python3 doc/plots/layout_png.py build/layout/hubal_ota.gds doc/plots/hubal_ota_layout.png`.
+
 ## Known weaknesses
 
 - A maximum step above 20 us still ends the whole-IP transient with "timestep too small" at the reference node iref during the supply ramp (0.21 ms with 100 us at slow_cold).
