@@ -181,7 +181,7 @@ foreach segment [list $first_a $first_b $second_b $second_a] gate {inp inn inn i
     lappend rows [list pair {*}$segment $gate]
 }
 lappend rows {pair ts ts ts}
-set pair_top [column $pair_x $base_y {a1 -4.0 m1_1 -3.2 a2 -2.4 m2_1 -1.6 ts -0.8 inp 0.8 inn 1.6} $rows]
+column $pair_x $base_y {a1 -4.0 m1_1 -3.2 a2 -2.4 m2_1 -1.6 ts -0.8 inp 0.8 inn 1.6} $rows
 
 # mirror cascodes, the mirror in common centroid, and the tail above it beside the pair,
 # all in the vdd well on twelve tracks 0.75 um apart
@@ -204,8 +204,8 @@ foreach segment [chain ts vdd mt 5] {
 }
 column $mirror_x $base_y $tracks $rows
 
-# folded cascodes, then the sinks in common centroid with a dummy at the centre
-# twelve tracks here, so they sit 0.75 um apart
+# folded cascodes, then the sinks in common centroid with a dummy at the centre,
+# again on twelve tracks 0.75 um apart
 set tracks {sl -2.625 vss -1.875 a1 -1.125 b1 -0.375 ncas 0.375 a2 1.125 out 1.875 nbias 2.625}
 for {set k 1} {$k < 7} {incr k} {
     dict set tracks ms1_$k [expr {$k % 2 ? -4.125 : -3.375}]
