@@ -9,7 +9,7 @@ rinn n1 vinn 100k
 
 .control
 save vout done c0 c1 c2 c3 c4 vdd
-tran 10u 1.0 0 20u
+tran 10u 1.0 0 10u
 meas tran bit0 find v(c0) at=0.5
 meas tran bit1 find v(c1) at=0.5
 meas tran bit2 find v(c2) at=0.5

@@ -13,7 +13,7 @@ rinn n3 vinn 100k
 
 .control
 save vout vdd#branch c0 c1 c2 c3 c4 done vdd
-tran 10u 1.6 0 20u
+tran 10u 1.6 0 10u
 meas tran t_done when v(done)=0.6 rise=1
 let time_ms = (t_done - 2m) * 1e3
 print time_ms

@@ -16,8 +16,8 @@ rcm vcmsrc vcm 1k
 vclk clk_a 0 pulse(0 {vdd} 1.1m 1u 1u 121.07u 244.140625u 241)
 rclk clk_a clk_pin 100k
 * Steps stay under 10 us while the clock runs. Note that the transient benches also need a maximum
-* step of 20 us, and the search 10 us: ngspice's smallest step is 1e-11 of the maximum, and at the
-* comparator's decisions a larger maximum ended in "timestep too small".
+* step of 10 us: ngspice's smallest step is 1e-11 of the maximum, and with 20 us the search stopped
+* with "timestep too small" at the comparator's decisions and during the warm-up.
 vpace pace 0 pulse(0 1 0 10u 10u 0 20u 3100)
 rpace pace 0 1meg
 vrstn rstn_a 0 pwl(0 0 1.5m 0 1.501m {vdd})
