@@ -7,11 +7,12 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CONFIGS := signoff/hubal.toml signoff/hubal_core.toml
 LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
 .PHONY: all netlist schematics rtl layout test check signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 schematics: $(addprefix cells/,$(addsuffix .sch,$(CELLS)))
 
@@ -38,10 +39,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
-signoff: netlist rtl
-	signoff run signoff/hubal.toml
+# every configuration runs, and a failed one fails the target at the end
+signoff: netlist rtl layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: netlist rtl
+check: netlist rtl layout
+	python3 layout/rules.py $(LAYOUTS)
 	python3 -m pytest -q tests
 
 test: signoff check
