@@ -7,7 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import measure  # noqa: E402
 
-NOMINAL = 12
 CAL_EN_S = 2e-3
 
 SEARCH = """
@@ -43,23 +42,16 @@ print time_ms
 """
 
 EDGES = """
+{params}
 .include {root}/benches/common/static.inc
 .control
 {probe}
-{runs}
-.endc
-"""
-
-RUN = """alter vc0 dc = {b0}
-alter vc1 dc = {b1}
-alter vc2 dc = {b2}
-alter vc3 dc = {b3}
-alter vc4 dc = {b4}
 ac dec 40 0.5 100
 let highpass = mag(v(xtop.h) / v(sig))
 let lowpass = mag(v(vout) / v(xtop.h))
 wrdata code_{code}.txt highpass lowpass
-destroy all"""
+.endc
+"""
 
 
 def tail_currents(path, code):
@@ -100,39 +92,44 @@ def tail_currents(path, code):
     return weighted / span * 1e12, sum(done) / len(done) * 1e12
 
 
-def edges_at_codes(env, folder, codes, tag):
+def edges_at_codes(env, folder, codes):
+    """Section edges at each code, each from its own checked operating point."""
     vdd = float(env["vdd"])
-    runs = []
-    for code in codes:
-        bits = {f"b{k}": vdd * ((code >> k) & 1) for k in range(5)}
-        runs.append(RUN.format(code=code, **bits))
-    body = EDGES.format(root=deck.ROOT, runs="\n".join(runs), probe=deck.op_probe("xtop."))
-    deck.small_signal(f"edges_{tag}", "hubal_top section edges at each code", body, env, folder,
-                      label=f"edges{tag}_")
     edges = {}
     for code in codes:
+        body = EDGES.format(params=deck.code_params(code, vdd), root=deck.ROOT, code=code,
+                            probe=deck.op_probe("xtop."))
+        deck.small_signal(f"edges_{code}", f"hubal_top section edges at code {code}", body, env, folder,
+                          label=f"code{code}_")
         edges[code] = measure.section_edges(folder / f"code_{code}.txt")
     return edges
 
 
-def main():
-    env = deck.environment()
-    folder = Path(env["dir"])
-
+def search(env, folder):
+    """The transient search of the whole IP from a supply ramp, with the logic; returns its figures and code."""
     body = SEARCH.format(root=deck.ROOT, cal_en=CAL_EN_S)
     log = deck.run("search", deck.compose("hubal_top calibration search", body, env, stdcells=True), folder)
     found = deck.values(log, "time_ms", "code_cal", "pd_end")
     code_cal = round(found["code_cal"])
     if abs(found["code_cal"] - code_cal) > 0.05 or not 0 <= code_cal <= 31:
         raise deck.RunError(f"code outputs do not settle to a code ({found['code_cal']})")
+    if found["pd_end"] < float(env["vdd"]) / 2:
+        raise deck.RunError("the replica is still powered up at the end of the search")
+    return found, code_cal
+
+
+def main():
+    env = deck.environment()
+    folder = Path(env["dir"])
+    found, code_cal = search(env, folder)
 
     edges = {}
     low_code, high_code = max(0, code_cal - 2), min(31, code_cal + 2)
     for step in range(16):
         wanted = [code for code in range(low_code, high_code + 1) if code not in edges]
-        if step == 0 and NOMINAL not in wanted:
-            wanted.append(NOMINAL)
-        edges.update(edges_at_codes(env, folder, wanted, step))
+        if step == 0 and deck.NOMINAL_CODE not in wanted:
+            wanted.append(deck.NOMINAL_CODE)
+        edges.update(edges_at_codes(env, folder, wanted))
         window = {code: edges[code] for code in range(low_code, high_code + 1)}
         best = measure.best_code(window)
         # the edges move monotonically with the code, so a best code inside the window is the best of all
@@ -143,7 +140,7 @@ def main():
         raise deck.RunError("no best code found within 16 windows")
     tail_search, tail_done = tail_currents(folder / "search_tail.txt", code_cal)
     low, high = edges[code_cal]
-    low_nominal, high_nominal = edges[NOMINAL]
+    low_nominal, high_nominal = edges[deck.NOMINAL_CODE]
 
     print(f"time_ms = {found['time_ms']:.3f}")
     print(f"code_cal = {code_cal}")

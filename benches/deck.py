@@ -86,6 +86,7 @@ CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE |
 BIAS_LINES = ("pref", "itune", "pbias", "nbias", "ncas", "pcas")
 # drain segment of each of the reference diode's parallel stacks
 IREF_DIODE = ["@n.{prefix}xbias.xmr%d_1.nsg13_lv_nmos[ids]" % stack for stack in range(1, 5)]
+NOMINAL_CODE = 12
 TOP_NODES = ["vout", "xtop.h", "xtop.xfilt.a", "xtop.xfilt.b", "xtop.xfilt.p"]
 
 
@@ -154,6 +155,11 @@ def check_op(log, held, prefix="", label="", iref=10e-9, line_tolerance=5e-3, ir
     for name, value in report.items():
         print(f"{name} = {value:.5g}")
     return report
+
+
+def code_params(code, vdd):
+    """.param line that sets the code sources of benches/common/held.inc."""
+    return ".param " + " ".join(f"code{bit}={vdd * ((code >> bit) & 1):g}" for bit in range(5))
 
 
 def small_signal(name, title, body, env, folder, holds=TOP_NODES, prefix="xtop.", label="", stdcells=True):

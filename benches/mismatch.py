@@ -8,7 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import measure  # noqa: E402
 
+
 BODY = """
+{params}
 .include {root}/benches/common/static.inc
 .control
 {probe}
@@ -21,7 +23,8 @@ wrdata {name}.txt highpass lowpass
 
 
 def edges(env, folder, name):
-    body = BODY.format(root=deck.ROOT, name=name, probe=deck.op_probe("xtop."))
+    body = BODY.format(params=deck.code_params(deck.NOMINAL_CODE, float(env["vdd"])), root=deck.ROOT,
+                       name=name, probe=deck.op_probe("xtop."))
     deck.small_signal(name, f"hubal_top edges, {name}", body, env, folder, label=f"{name}_")
     return measure.section_edges(folder / f"{name}.txt")
 

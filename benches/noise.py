@@ -6,7 +6,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 
+
 BODY = """
+{params}
 .include {root}/benches/common/static.inc
 .control
 {probe}
@@ -26,7 +28,8 @@ print noise_uvrms input_noise_uvrms
 def main():
     env = deck.environment()
     folder = Path(env["dir"])
-    body = BODY.format(root=deck.ROOT, probe=deck.op_probe("xtop."))
+    body = BODY.format(params=deck.code_params(deck.NOMINAL_CODE, float(env["vdd"])), root=deck.ROOT,
+                       probe=deck.op_probe("xtop."))
     log = deck.small_signal("noise", "hubal_top output noise", body, env, folder)
     found = deck.values(log, "noise_uvrms", "input_noise_uvrms", "peak_gain")
     print(f"peak_gain = {found['peak_gain']:.5f}")

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation. Each finding below is
-a case that fails in the plan as first written, with its severity, what the design does about it and
-the bench or run that covers it. Findings R1 to R10 come from the first review and C1 to C3 from the
-second. Where a case is still open, it is listed in signoff/pending.
+The plan was reviewed twice before design work, by reading and hand calculation, and the first whole
+circuit was reviewed once more by rerunning its benches. Each finding below is a case that fails, with
+its severity, what the design does about it and the bench or run that covers it. Findings R1 to R10
+come from the first review of the plan, C1 to C3 from the second, and F1 to F10 from the review of the
+first circuit. Where a case is still open, it is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +39,8 @@ second. Where a case is still open, it is listed in signoff/pending.
    * - R4
      - The cascade peaks at 0.69 and has no -3 dB crossing of its own, so edges read at vout are wrong.
      - blocks low_edge, high_edge
-     - The lower edge is read from v(H)/vd and the upper from v(vout)/v(H), each against a section
-       gain of 1.
+     - The lower edge is read from v(H)/vd and the upper from v(vout)/v(H), each against its own
+       section's passband (F5).
      - benches/measure.py, tested on known biquads, a swapped section and a response with no crossing
        (tests/test_measure.py); ``calibration`` and ``mismatch`` probe H.
    * - R5
@@ -48,7 +49,8 @@ second. Where a case is still open, it is listed in signoff/pending.
      - CI time-out risk
      - The bench clock stops at 60 ms, after done, and sets no breakpoints after that; one window
        from 0.6 s to 1.6 s holds all three tones. The maximum step had to be 20 us, not 0.5 ms, to
-       get through the comparator's decisions (doc/failures, operating points at picoamp currents).
+       get through the comparator's decisions, and 10 us since the drawn fold and the larger bias
+       chain (doc/failures, operating points at picoamp currents).
      - The README records each bench's CPU time from the last CI run.
    * - R6
      - About 18 nA of logic leakage and 66 nA of decap fill are outside the supply figure, and a
@@ -57,8 +59,7 @@ second. Where a case is still open, it is listed in signoff/pending.
      - ``top`` adds the leakage of the Yosys netlist in kit cells to the analog current; no decap
        fill; the comparator output is clamped to vss when powered down and reaches the logic through
        a kit buffer.
-     - ``top`` prints idd_analog_na, idd_logic_na and idd_na. The logic netlist is held after a
-       reset, not in its done state (doc/failures, leakage of the kit-cell netlist).
+     - ``top`` prints idd_analog_na, idd_logic_na and idd_na, with the logic in its done state (F9).
    * - R7
      - At 70 C with wcs capacitors the needed code is 30.4 of 31, 0.6 LSB spare.
      - degrades edge margin hot
@@ -108,3 +109,81 @@ second. Where a case is still open, it is listed in signoff/pending.
        needed after the die temperature moves by more than 15 C.
      - Not built yet: a run that calibrates, changes temperature and calibrates again (listed in
        signoff/pending).
+   * - F1
+     - At ss the whole IP's .op fails every stepping method and ngspice takes the end of a 10 us
+       transient as the operating point: 0.31 nA in the reference diode against 10 nA, noise 21942
+       uVrms, no loop crossing.
+     - voids noise and stability at slow_cold
+     - The small-signal benches solve the circuit first with the filter's integrating nodes held at
+       vcm, then solve the real circuit from nodesets of every node of that solution. Each checks that
+       no transient fallback was used, that every bias line lies within 5 mV of the held solution and
+       that the reference diode carries iref within 5% (benches/deck.py, tests in
+       tests/test_benches.py).
+     - ``noise``, ``stability``, ``mismatch`` and the .ac runs of ``calibration`` print op_* figures
+       at every corner and fail on a false point.
+   * - F2
+     - The calibration transient stops with "timestep too small" at the comparator's first decision at
+       slow_cold, and at another decision off the corners.
+     - voids every transient row at slow_cold
+     - The comparator has no series stack, whose inner nodes float at a decision. The transient
+       benches run with a 10 us maximum step (the search stopped with 20 us at typical).
+     - ``calibration``, ``top`` and ``thd`` at every corner; the crossings in doc/crossings.md.
+   * - F3
+     - The folding sinks leak 49 pA at zero Vgs at ff 70 C against 66 pA of design current, so the
+       fold carries 1.24 times the tail and the noise at fast_hot is 134.5 uVrms.
+     - blocks noise, THD, calibration_code at fast_hot
+     - Both sinks stand on a shared foot of 32 minimum-length segments, whose halo implant keeps its
+       zero-Vgs leakage near 7 pA at ff 70 C. The sinks now carry 0.66 of the tail at typical and 0.71
+       at fast_hot.
+     - ``ota`` prints every branch current at every corner (README); ``noise`` at fast_hot.
+   * - F4
+     - The OTA's offset of -6.3 mV at fast_hot adds up around the lowpass DC loop and G5 works on the
+       bend of its Iout-Vin, THD -38 dB.
+     - blocks thd at fast_hot
+     - Follows F3; the input pair is two 5u/10u segments, which halves its drain junction and gate
+       overlap at the fold. Offset at fast_hot -0.5 mV (buffer) and 1.3 mV (output held).
+     - ``ota`` prints offset_mv and offset_held_mv at every corner; ``thd`` at every corner.
+   * - F5
+     - Edges read against a gain of 1 take a passband gain error for an edge error, about 3% at
+       fast_hot.
+     - misreads both edges
+     - The lower edge is the -3 dB point against the highpass gain at five times the edge, the upper
+       against the lowpass gain a decade or more below its edge. The sweep runs from 0.5 to 100 Hz.
+     - benches/measure.py, tested with passband gains of 0.93 and 1.07 in both sections and with a
+       drooping passband (tests/test_measure.py).
+   * - F6
+     - The replica's pbias pass draws 59 pA from pbias while calibrating and pushes 28 pA into it after
+       done at fast_hot, so the filter's tails differ between search and use.
+     - calibration error of a few percent
+     - The replica's tails stay on pbias in both modes with no pass switch; only its sink line is
+       switched. A filter tail copy moves by -0.1 to -1.0% between the modes at ff 70 C, against
+       +3.2% before (hand run). The comparator's own power-down still moves pref (listed below the
+       table).
+     - ``calibration`` prints tail_search_pa and tail_done_pa.
+   * - F7
+     - The shared bias chain gives a common sigma(gm) of 3.37%, and one mismatch sample of the lower
+       edge falls at +10.7%.
+     - blocks mismatch_low_edge
+     - Reference, divide-down and pbias mirrors of 200 to 400 um2, ratios by counts of identical
+       segments, every copy its own instance. Chain sigma 1.33% in 120 hand-run samples.
+     - ``mismatch`` at its 20 samples (README gives the spread and its common and differential parts).
+   * - F8
+     - The comparator's tail is half the current its comment states, and its bench biases it at twice
+       the IP's current.
+     - hides comparator delay and offset
+     - Sizes and comments agree (20 DAC units, 5.4 nA); the bench biases it from hubal_bias and
+       hubal_dac at code 12 and prints offset and delay at the replica's ramp slope.
+     - ``comparator`` at every corner and at the crossings (doc/crossings.md).
+   * - F9
+     - The logic's leakage is taken after a reset, not in its done state.
+     - supply_current not measured as specified
+     - The kit-cell netlist is loaded with the done state of an RTL search and checked against it;
+       its current is read with the clock stopped and, from the charge of two clock periods, with the
+       clock running.
+     - ``top`` prints idd_logic_na and idd_logic_clocked_na; ``logic_leak`` alone at every corner.
+   * - F10
+     - The nbias loop's stability is never shown, and smaller sinks put more gate on nbias.
+     - stability requirement
+     - CC 0.6 pF, follower MF and a 2 nA pull-down sized with the new sinks; 71.7 to 74.8 deg.
+     - ``stability`` opens the loop at MF's gate with fourteen OTAs on nbias, under the same row.
+
