@@ -36,24 +36,27 @@ def opened(source, instances, pin, net):
     return "\n".join(lines)
 
 
-BENCH = """
-{filter}
-vdd vdd 0 {{vdd}}
+# supply, reference and the DAC at code 12, for both kinds of loop
+SUPPLY = """vdd vdd 0 {vdd}
 iref vdd iref 10n
-vcm vcm 0 {{vcm}}
+vcm vcm 0 {vcm}
 * code 12
 vd0 d0 0 0
 vd1 d1 0 0
-vd2 d2 0 {{vdd}}
-vd3 d3 0 {{vdd}}
+vd2 d2 0 {vdd}
+vd3 d3 0 {vdd}
 vd4 d4 0 0
-vd0n d0n 0 {{vdd}}
-vd1n d1n 0 {{vdd}}
+vd0n d0n 0 {vdd}
+vd1n d1n 0 {vdd}
 vd2n d2n 0 0
 vd3n d3n 0 0
-vd4n d4n 0 {{vdd}}
+vd4n d4n 0 {vdd}
 xdac d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n pref itune vdd 0 hubal_dac
-xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
+"""
+
+BENCH = """
+{filter}
+{supply}xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
 xf vcm vcm vcm vout h pbias nbias ncas pcas vdd 0 tp {ret} hubal_filter_open
 cload vout 0 2p
 * the loop stays closed at DC through lbreak and is driven at AC through cbreak
@@ -71,22 +74,7 @@ wrdata loop.txt real(ret) imag(ret)
 
 NBIAS_BENCH = """
 {bias}
-vdd vdd 0 {{vdd}}
-iref vdd iref 10n
-vcm vcm 0 {{vcm}}
-* code 12
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 {{vdd}}
-vd3 d3 0 {{vdd}}
-vd4 d4 0 0
-vd0n d0n 0 {{vdd}}
-vd1n d1n 0 {{vdd}}
-vd2n d2n 0 0
-vd3n d3n 0 0
-vd4n d4n 0 {{vdd}}
-xdac d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n pref itune vdd 0 hubal_dac
-xbias iref itune pref pbias nbias ncas pcas vdd 0 tp replica hubal_bias_open
+{supply}xbias iref itune pref pbias nbias ncas pcas vdd 0 tp replica hubal_bias_open
 xwnb nbias 0 cparasitic c=300f
 {loads}
 lbreak replica tp 1e12
@@ -134,7 +122,7 @@ def opened_bias(netlist):
 def nbias_margin(env, folder):
     loads = "\n".join(f"xload{index} vcm vcm vcm pbias nbias ncas pcas vdd 0 hubal_ota" for index in range(NBIAS_LOADS))
     iref_sum = " + ".join(f"abs({name.format(prefix='')})" for name in deck.IREF_DIODE)
-    body = NBIAS_BENCH.format(bias=opened_bias(env["netlist"]), loads=loads, iref_sum=iref_sum)
+    body = NBIAS_BENCH.format(bias=opened_bias(env["netlist"]), loads=loads, iref_sum=iref_sum, supply=SUPPLY)
     log = deck.run("loop_nbias", deck.compose("hubal_bias nbias loop", body, env), folder)
     found = deck.values(log, "iref_diode_ratio", "follower_v")
     print(f"nbias_iref_diode_ratio = {found['iref_diode_ratio']:.4f}")
@@ -156,7 +144,8 @@ def main():
     ports = next(line.split()[2:] for line in source.splitlines() if line.startswith(".subckt"))
     for name, (instances, pin, net) in LOOPS.items():
         ret = "" if net in ports else net
-        body = BENCH.format(filter=opened(source, instances, pin, net), net=net, ret=ret, probe=deck.op_probe())
+        body = BENCH.format(filter=opened(source, instances, pin, net), net=net, ret=ret, probe=deck.op_probe(),
+                            supply=SUPPLY)
         holds = ["h", "vout"] + [node if node == ret else f"xf.{node}" for node in ("a", "b", "p")]
         deck.small_signal(f"loop_{name}", f"hubal_filter {name} loop", body, env, folder, holds, prefix="",
                           label=f"{name}_", stdcells=False)

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def sweep(corner):
     out = ROOT / "build" / "signoff" / f"ota_{corner}"
-    subprocess.run(["signoff", "sim", "signoff/hubal.toml", "ota", "--corner", corner,
+    subprocess.run(["signoff", "sim", "signoff/hubal.toml", "ota", "--corner", corner, "--schematic",
                     "--out", str(out)], cwd=ROOT, check=True, capture_output=True)
     data = np.loadtxt(out / "spec" / "ota" / corner / "ota_sweep.txt")
     # wrdata writes time and value pairs: vdiff, iout, gm
