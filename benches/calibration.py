@@ -92,17 +92,21 @@ def tail_currents(path, code):
     return weighted / span * 1e12, sum(done) / len(done) * 1e12
 
 
-def edges_at_codes(env, folder, codes):
-    """Section edges at each code, each from its own checked operating point."""
+def edges_at_codes(env, folder, codes, seed=""):
+    """Section edges at each code, each from its own checked operating point; returns them and a seed.
+
+    Each code's held operating point starts from the previous code's, since at ss a cold start failed
+    at one code of a sweep whose neighbours converged.
+    """
     vdd = float(env["vdd"])
     edges = {}
-    for code in codes:
+    for code in sorted(codes):
         body = EDGES.format(params=deck.code_params(code, vdd), root=deck.ROOT, code=code,
                             probe=deck.op_probe("xtop."))
-        deck.small_signal(f"edges_{code}", f"hubal_top section edges at code {code}", body, env, folder,
-                          label=f"code{code}_")
+        _, seed = deck.small_signal(f"edges_{code}", f"hubal_top section edges at code {code}", body, env, folder,
+                                    label=f"code{code}_", seed=seed)
         edges[code] = measure.section_edges(folder / f"code_{code}.txt")
-    return edges
+    return edges, seed
 
 
 def search(env, folder):
@@ -123,13 +127,14 @@ def main():
     folder = Path(env["dir"])
     found, code_cal = search(env, folder)
 
-    edges = {}
+    edges, seed = {}, ""
     low_code, high_code = max(0, code_cal - 2), min(31, code_cal + 2)
     for step in range(16):
         wanted = [code for code in range(low_code, high_code + 1) if code not in edges]
         if step == 0 and deck.NOMINAL_CODE not in wanted:
             wanted.append(deck.NOMINAL_CODE)
-        edges.update(edges_at_codes(env, folder, wanted))
+        found_edges, seed = edges_at_codes(env, folder, wanted, seed)
+        edges.update(found_edges)
         window = {code: edges[code] for code in range(low_code, high_code + 1)}
         best = measure.best_code(window)
         # the edges move monotonically with the code, so a best code inside the window is the best of all

@@ -97,15 +97,16 @@ def converged(log, name):
         raise RunError(f"{name}: the operating point was not found directly ({found.group(0)}), see {name}.log")
 
 
-def nodesets(title, body, env, folder, holds, stdcells=False):
+def nodesets(title, body, env, folder, holds, stdcells=False, seed=""):
     """Nodesets for every node of body's circuit, solved with the filter's integrating nodes held at vcm.
 
     Every OTA loop of the filter is open once its nodes are held, so this .op converges directly at
-    every corner, where the closed loops defeat gmin and source stepping. Returns the nodeset lines and
-    the held solution as a dict.
+    every corner, where the closed loops defeat gmin and source stepping. seed, nodeset lines of a
+    neighbouring solution, starts this one where a cold start fails (one code of a sweep at ss). Returns
+    the nodeset lines and the held solution as a dict.
     """
     circuit = CONTROL.sub("", body)
-    lines = [circuit] + [f"vhold{index} {node} vcm 0" for index, node in enumerate(holds)]
+    lines = [circuit, seed] + [f"vhold{index} {node} vcm 0" for index, node in enumerate(holds)]
     lines += [".control", "op", "print all > held.txt", ".endc"]
     name = "held_op"
     log = run(name, compose(title + ", filter nodes held", "\n".join(lines), env, stdcells), folder)
@@ -162,12 +163,16 @@ def code_params(code, vdd):
     return ".param " + " ".join(f"code{bit}={vdd * ((code >> bit) & 1):g}" for bit in range(5))
 
 
-def small_signal(name, title, body, env, folder, holds=TOP_NODES, prefix="xtop.", label="", stdcells=True):
-    """Run a small-signal deck from nodesets of its held operating point, and check the point it reached."""
-    lines, held = nodesets(title, body, env, folder, holds, stdcells)
+def small_signal(name, title, body, env, folder, holds=TOP_NODES, prefix="xtop.", label="", stdcells=True,
+                 seed=""):
+    """Run a small-signal deck from nodesets of its held operating point, and check the point it reached.
+
+    Returns the log and the nodeset lines, which can seed a neighbouring run.
+    """
+    lines, held = nodesets(title, body, env, folder, holds, stdcells, seed)
     log = run(name, compose(title, with_nodesets(body, lines), env, stdcells), folder)
     check_op(log, held, prefix, label)
-    return log
+    return log, lines
 
 
 def values(log, *names):

@@ -30,7 +30,7 @@ def main():
     folder = Path(env["dir"])
     body = BODY.format(params=deck.code_params(deck.NOMINAL_CODE, float(env["vdd"])), root=deck.ROOT,
                        probe=deck.op_probe("xtop."))
-    log = deck.small_signal("noise", "hubal_top output noise", body, env, folder)
+    log, _ = deck.small_signal("noise", "hubal_top output noise", body, env, folder)
     found = deck.values(log, "noise_uvrms", "input_noise_uvrms", "peak_gain")
     print(f"peak_gain = {found['peak_gain']:.5f}")
     print(f"noise_uvrms = {found['noise_uvrms']:.3f}")

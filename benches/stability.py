@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Phase margin of every OTA feedback loop of hubal_filter and of the nbias loop, each broken in turn with its real loads."""
+import re
 import sys
 from pathlib import Path
 
@@ -119,11 +120,34 @@ def opened_bias(netlist):
     return "\n".join(lines)
 
 
-def nbias_margin(env, folder):
+def bias_nodesets(lines):
+    """The bias block's nodesets out of a filter loop's, with the replica node brought out as in the open block."""
+    kept = []
+    for line in lines.splitlines():
+        match = re.match(r"^\.nodeset v\(([^)]+)\)=(\S+)$", line)
+        if not match:
+            continue
+        node, value = match.groups()
+        if node == "xbias.replica":
+            kept += [f".nodeset v(replica)={value}", f".nodeset v(tp)={value}"]
+        elif node.startswith("xbias.") or node in deck.BIAS_LINES or node == "iref":
+            kept.append(line)
+    if not kept:
+        raise deck.RunError("no nodesets of the bias block")
+    return "\n".join(kept)
+
+
+def nbias_margin(env, folder, seed):
+    """Margin of the nbias loop, solved from the bias block's operating point in a filter loop's run.
+
+    At ss with the drawn OTAs a cold .op of this deck fell back to a transient with the bias chain off.
+    """
     loads = "\n".join(f"xload{index} vcm vcm vcm pbias nbias ncas pcas vdd 0 hubal_ota" for index in range(NBIAS_LOADS))
     iref_sum = " + ".join(f"abs({name.format(prefix='')})" for name in deck.IREF_DIODE)
     body = NBIAS_BENCH.format(bias=opened_bias(env["netlist"]), loads=loads, iref_sum=iref_sum, supply=SUPPLY)
+    body = deck.with_nodesets(body, bias_nodesets(seed))
     log = deck.run("loop_nbias", deck.compose("hubal_bias nbias loop", body, env), folder)
+    deck.converged(log, "loop_nbias")
     found = deck.values(log, "iref_diode_ratio", "follower_v")
     print(f"nbias_iref_diode_ratio = {found['iref_diode_ratio']:.4f}")
     print(f"nbias_follower_v = {found['follower_v']:.4f}")
@@ -139,7 +163,7 @@ def nbias_margin(env, folder):
 def main():
     env = deck.environment()
     folder = Path(env["dir"])
-    margins = {"nbias": nbias_margin(env, folder)}
+    margins, seed = {}, ""
     source = (deck.ROOT / "spice" / "hubal_filter.sp").read_text()
     ports = next(line.split()[2:] for line in source.splitlines() if line.startswith(".subckt"))
     for name, (instances, pin, net) in LOOPS.items():
@@ -147,13 +171,14 @@ def main():
         body = BENCH.format(filter=opened(source, instances, pin, net), net=net, ret=ret, probe=deck.op_probe(),
                             supply=SUPPLY)
         holds = ["h", "vout"] + [node if node == ret else f"xf.{node}" for node in ("a", "b", "p")]
-        deck.small_signal(f"loop_{name}", f"hubal_filter {name} loop", body, env, folder, holds, prefix="",
-                          label=f"{name}_", stdcells=False)
+        _, seed = deck.small_signal(f"loop_{name}", f"hubal_filter {name} loop", body, env, folder, holds,
+                                    prefix="", label=f"{name}_", stdcells=False)
         frequency, (real, imag) = measure.read_wrdata(folder / "loop.txt", 2)
         margin, crossing = measure.phase_margin(frequency, real + 1j * imag)
         margins[name] = margin
         print(f"pm_{name}_deg = {margin:.2f}")
         print(f"fc_{name}_hz = {crossing:.3f}")
+    margins["nbias"] = nbias_margin(env, folder, seed)
     worst = min(margins, key=margins.get)
     print(f"phase_margin_deg = {margins[worst]:.2f}")
     print(f"worst_loop_{worst} = 1")

@@ -49,7 +49,7 @@ def main():
     found, code = calibration.search(env, folder)
     body = TONES.format(params=deck.code_params(code, float(env["vdd"])), root=deck.ROOT,
                         probe=deck.op_probe("xtop."))
-    log = deck.small_signal("tones", "hubal_top at its calibrated code, three tones", body, env, folder)
+    log, _ = deck.small_signal("tones", "hubal_top at its calibrated code, three tones", body, env, folder)
     analog = deck.values(log, "idd_analog_na")["idd_analog_na"]
     leak = logic_leak.measure(env, folder)
 
