@@ -71,8 +71,8 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - fails mismatch_high_edge
      - The gm-setting device is now the PMOS tail (110 um2); the sinks set only the offset; the
        lowpass OTAs are paired.
-     - ``mismatch`` at its 20 samples: lower edge -5.7 to +10.7% (one sample out, open), upper edge
-       -7.5 to +8.6%.
+     - ``mismatch`` at its 20 samples: lower edge -4.2 to +2.7%, upper edge -6.3 to +4.1% with the
+       drawn core (README).
    * - R9
      - After pd falls the replica's mirror gates charge for 1 to 2 ms, so the first ramp runs 19% fast.
      - blocks calibration_code at fast_hot

@@ -107,15 +107,15 @@ The highpass is the four-OTA loop of the plan, with G3 inverting. The lowpass is
 
 The replica's four OTAs integrate a 15 mV step from the ladder onto CR (3.98 pF). A trial resets CR, ramps for 16 clocks, swaps the replica inputs and disconnects CR for 4 clocks while the OTAs settle, reconnects CR flipped and ramps for 16 more. The flip cancels the replica's offset and any constant leakage on the ramp node to first order. The comparator then says whether the ramp passed Vth = 150 mV, and a pass clears the trial bit. Five trials after 16 clocks of warm-up take 221 clocks, 54 ms.
 
-The search at each corner (`signoff sim signoff/hubal.toml calibration --corner CORNER --at temp=T`, schematic):
+The search at each corner, with the drawn OTA and DAC extracted and CR at 3.63 pF (`signoff sim signoff/hubal.toml calibration --corner CORNER --at temp=T`):
 
-| Corner | Time | Code | Best code | Low edge | High edge | Tail copy, search / done |
-|---|---|---|---|---|---|---|
-| typical, 27 C | 54.28 ms | 12 | 11 | 8.30 Hz | 12.08 Hz | 87.7 / 89.0 pA |
-| fast_hot, 70 C | 54.52 ms | 11 | 11 | 8.16 Hz | 11.83 Hz | 105.2 / 112.2 pA |
-| slow_cold, 0 C | 54.52 ms | 16 | not measured | not measured | not measured | not measured |
+| Corner | Time | Code | Best code | Low edge | High edge |
+|---|---|---|---|---|---|
+| typical, 27 C | 54.52 ms | 9 | 10 | 7.89 Hz | 11.51 Hz |
+| fast_hot, 70 C | 54.52 ms | 14 | 14 | 8.00 Hz | 11.93 Hz |
+| slow_cold, 0 C | 54.52 ms | 16 | about 10 | 9.05 Hz | 13.14 Hz |
 
-At slow_cold the operating point of the small-signal decks was not found directly, so the edges there are missing (doc/failures, section edges at slow_cold without an operating point). The fast_hot row was run with a 20 us maximum step, the others with 10 us.
+CR was rescaled from 3.98 pF once the fold and the bias chain had changed (doc/failures, search error with the drawn fold). At slow_cold the search keeps the MSB and clears every later bit, which is open. The slow_cold edges come from the sweep of the same bench before CR was rescaled, which does not change the filter.
 
 The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its bias is cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
 
@@ -239,6 +239,11 @@ The picture is made by `python3 doc/plots/layout_png.py build/layout/hubal_ota.g
 
 ## Known weaknesses
 
-- The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp.
+- The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
+- The search's error moves with temperature by more than CR can absorb (3 LSB at ss, wcs, 70 C and 4 LSB at ff, bcs, 0 C with the first CR), and at slow_cold the search ends at code 16 (doc/failures, search error with the drawn fold).
 - The comparator's pref devices load pref differently while it is on and after done, so the DAC's current moves by 1.2 to 1.5% at typical and 6.3% at fast_hot between the search and use (doc/failures, comparator load on pref changes with pd).
+- At ff 70 C the replica's on sink switches pass about 2.2 nA into nbias while calibrating (doc/crossings.md).
+- The comparator bench does not finish at ss 1.32 V 0 C and at ss with bcs passives.
+- The nbias loop's stability deck has no operating point at slow_cold with the drawn OTAs (doc/failures, operating point of the nbias loop deck at ss).
+- Noise at fast_hot (96.7 uVrms) and the highpass loop's margin there (60.3 deg) are within 4% and 0.5% of their limits.
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, and its mirror has no stack, so its offset is larger than planned.

@@ -1,0 +1,3 @@
+# Operating point of the nbias loop deck at ss
+
+With the drawn OTAs as its fourteen loads, the stability bench's nbias-loop deck fell back to a transient operating point at slow_cold, with the reference diode at 0.2% of iref (`.ci/run` on a clean clone). It converged on the schematic OTAs (74.4 deg). Seeding it with the bias block's nodesets from the highpass loop's solution, which converges at the same corner, still ended in a transient fallback. The bench fails there instead of printing a margin, and the stability row stays open at slow_cold; the filter's own loops give 61.9 deg at that corner.
