@@ -107,10 +107,18 @@ def nodesets(title, body, env, folder, holds, stdcells=False, seed=""):
     """
     circuit = CONTROL.sub("", body)
     lines = [circuit, seed] + [f"vhold{index} {node} vcm 0" for index, node in enumerate(holds)]
-    lines += [".control", "op", "print all > held.txt", ".endc"]
+    control = [".control", "op", "print all > held.txt", ".endc"]
     name = "held_op"
-    log = run(name, compose(title + ", filter nodes held", "\n".join(lines), env, stdcells), folder)
-    converged(log, name)
+    log = run(name, compose(title + ", filter nodes held", "\n".join(lines + control), env, stdcells), folder)
+    try:
+        converged(log, name)
+    except RunError:
+        # At ss 1.08 V 0 C one code of the edge sweep failed every stepping method with the 1e14 ohm
+        # shunts and converged with 1e13. Only the nodesets come from this solution; the circuit is
+        # then solved with the run's own shunts and checked against it.
+        log = run(name, compose(title + ", filter nodes held, shunts 1e13 ohm",
+                                "\n".join(lines + [".options rshunt=1e13"] + control), env, stdcells), folder)
+        converged(log, name)
     held = {}
     for line in (Path(folder) / "held.txt").read_text().splitlines():
         match = re.match(r"^(\S+) = (\S+)$", line)

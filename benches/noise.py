@@ -15,8 +15,11 @@ BODY = """
 ac dec 40 0.5 50
 let gain = mag(v(vout))
 meas ac peak_gain max gain
+wrdata response.txt gain
 set peak = $&peak_gain
 noise v(vout) vsig dec 40 0.5 50
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total / $peak * 1e6
 let input_noise_uvrms = inoise_total * 1e6

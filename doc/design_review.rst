@@ -34,7 +34,7 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - With 2qI per device and the kit's flicker the output noise is 75 to 97 uVrms, not 50.
      - blocks noise at fast_hot
      - Paired lowpass OTAs, lowpass capacitors near the 50 pF limit, large PMOS input pair.
-     - ``noise`` at every corner (86 uVrms typical, 134 uVrms fast_hot, open); the OTA's own density
+     - ``noise`` at every corner (78.8 uVrms typical, 96.7 uVrms fast_hot, extracted core); the OTA's own density
        at 10 Hz from ``ota`` is listed beside it in the README.
    * - R4
      - The cascade peaks at 0.69 and has no -3 dB crossing of its own, so edges read at vout are wrong.
@@ -107,8 +107,8 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - blocks the edge rows in use
      - done falls as soon as a new search starts. The port table states that a new cal_en edge is
        needed after the die temperature moves by more than 15 C.
-     - Not built yet: a run that calibrates, changes temperature and calibrates again (listed in
-       signoff/pending).
+     - ``recalibration`` (hand run at typical, extracted core): code 9 at 27 C gives 7.89 and 11.51 Hz,
+       held at 42 C 7.46 and 10.89 Hz, a second search there code 12 with 7.94 and 11.59 Hz.
    * - F1
      - At ss the whole IP's .op fails every stepping method and ngspice takes the end of a 10 us
        transient as the operating point: 0.31 nA in the reference diode against 10 nA, noise 21942

@@ -1,0 +1,65 @@
+# Hubal datasheet
+
+Hubal is a self-tuning alpha-band bandpass filter for one channel of a multichannel EEG front end, in IHP SG13G2 (sg13_lv devices, cap_cmim). A second-order Butterworth highpass at 8 Hz is followed by a second-order Butterworth lowpass at 12 Hz, each a gm-C loop of subthreshold OTAs that share one bias. At start-up a 5-bit successive-approximation search trims the shared bias until a replica integrator matches a fixed count of clock periods, so that both edges land within 10% of 8 and 12 Hz.
+
+## Block diagram
+
+```
+ vinp, vinn ─► highpass 8 Hz (G1 to G4, CA, CB) ─► H ─► lowpass 12 Hz (G5, G6, G7 paired, C3, C4) ─► vout
+ iref ─► hubal_bias ─► hubal_dac (code) ─► hubal_bias ─► pbias, nbias, ncas, pcas of every OTA
+ clk, rst_n, cal_en ─► hubal_cal ◄─ hubal_comparator ◄─ hubal_replica (4 OTAs, CR) ◄─ hubal_ladder
+                          └─► code[4:0], done; rst, conn, flp, swp, pd ─► hubal_switches
+```
+
+## Pins
+
+| Pin | Dir | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vinp, vinn | in | differential input around vcm, from a source of 100 kohm each |
+| vcm | in | mid-supply common-mode voltage |
+| iref | in | 10 nA sunk into the IP |
+| clk | in | 4.096 kHz; it may stop once done is high |
+| rst_n | in | asynchronous reset, active low; sets code 12 with done low |
+| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it |
+| vout | out | filtered signal around vcm, drives 2 pF |
+| code[4:0] | out | tuning code |
+| done | out | calibration finished and code valid |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Junction temperature | 0 to 70 C |
+| Reference current | 10 nA |
+| Clock | 4.096 kHz |
+| Output load | 2 pF |
+
+## Operation
+
+After the supply ramp, release rst_n and raise cal_en. The search takes 54.5 ms at every corner (16 warm-up clocks and five trials of 41 clocks), after which done rises, the code is held and the replica, comparator and ladder are powered down. The filter's capacitor nodes settle from the supply ramp in about 0.6 s, which runs at the same time as the search.
+
+The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
+
+## Results
+
+The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim beside its kit-cell netlist. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
+
+<!-- results -->
+
+## Plots
+
+![Response at code 12](plots/datasheet_response.png)
+
+![Output noise density at code 12](plots/datasheet_noise_density.png)
+
+![Code and tuned tail current during a search at typical](plots/datasheet_calibration.png)
+
+The code trajectory shows each trial bit set and kept or cleared. The bench does not save the replica's ramp itself, so the plot shows the tail current of an OTA copy, which follows the code.
+
+![Layout of hubal_ota](plots/hubal_ota_layout.png)
+
+![Layout of hubal_dac](plots/hubal_dac_layout.png)
+
+The plots are made by doc/plots/datasheet_plots.py from the noise and top benches of the same run, and by doc/plots/layout_png.py from the GDS files.
