@@ -20,38 +20,38 @@ xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
 xdut inp inn out pbias nbias ncas pcas vdd 0 hubal_ota
 vinn inn 0 {vcm}
 vin inp 0 pwl(0 {vcm-0.15} 0.6 {vcm+0.15})
-vo out 0 dc {vcm} ac 1
+vo out 0 dc {vcm}
 
-* unity-gain buffer for offset and noise
-xbuf vnin vbuf vbuf pbias nbias ncas pcas vdd 0 hubal_ota
+* unity-gain buffer for offset and noise, on its own supply so that its current can be read
+xbuf vnin vbuf vbuf pbias nbias ncas pcas vbdd 0 hubal_ota
+vbdd vbdd 0 {vdd}
 vnin vnin 0 dc {vcm} ac 1
 cbuf vbuf 0 2p
 
+* terminal admittances at balance: a third OTA with its inputs and output at vcm, its output driven
+* first and then its + input
+xin ainp ainn aout pbias nbias ncas pcas vdd 0 hubal_ota
+vainp ainp 0 dc {vcm} ac 0
+vainn ainn 0 dc {vcm}
+vaout aout 0 dc {vcm} ac 1
+
 .control
 op
-* branch currents of the buffer
-let tail_pa = abs(@n.xbuf.xmt_5.nsg13_lv_pmos[ids]) * 1e12
-let side1_pa = abs(@n.xbuf.xm1_1.nsg13_lv_pmos[ids]) * 1e12
-let side2_pa = abs(@n.xbuf.xm2_1.nsg13_lv_pmos[ids]) * 1e12
-let sink1_pa = abs(@n.xbuf.xms1_1.nsg13_lv_nmos[ids]) * 1e12
-let sink2_pa = abs(@n.xbuf.xms2_1.nsg13_lv_nmos[ids]) * 1e12
-let foot_pa = abs(@n.xbuf.xmsl_32.nsg13_lv_nmos[ids]) * 1e12
-let cascode1_pa = abs(@n.xbuf.xmc1.nsg13_lv_nmos[ids]) * 1e12
-let cascode2_pa = abs(@n.xbuf.xmc2.nsg13_lv_nmos[ids]) * 1e12
-let mirror1_pa = abs(@n.xbuf.xmm1_1.nsg13_lv_pmos[ids]) * 1e12
-let mirror2_pa = abs(@n.xbuf.xmm2_1.nsg13_lv_pmos[ids]) * 1e12
-print tail_pa side1_pa side2_pa sink1_pa sink2_pa foot_pa cascode1_pa cascode2_pa mirror1_pa mirror2_pa
-let sink_ratio = (sink1_pa + sink2_pa) / (2 * tail_pa)
-let mirror_ratio = (mirror1_pa + mirror2_pa) / (2 * tail_pa)
+* Branch currents of the buffer from its terminals, as the drawn OTA has no device probes:
+* pbias gives each tail 1/20 of the current in its diode MPB (eight stacks), the buffer's supply
+* current less its output current (none at DC) is what its foot sinks, and the rest is the mirror's.
+let mpb_pa = (abs(@n.xbias.xmpb1_1.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmpb2_1.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmpb3_1.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmpb4_1.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmpb5_1.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmpb6_1.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmpb7_1.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmpb8_1.nsg13_lv_pmos[ids])) * 1e12
+let tail_pa = mpb_pa / 20
+let supply_pa = -i(vbdd) * 1e12
+let sinks_pa = supply_pa
+let sink_ratio = sinks_pa / (2 * tail_pa)
+let mirror_ratio = (sinks_pa - tail_pa) / (2 * tail_pa)
+let pbias_v = v(pbias)
 let nbias_v = v(nbias)
-let sl_v = v(xbuf.sl)
-let a1_v = v(xbuf.a1)
 let ncas_v = v(ncas)
 let pcas_v = v(pcas)
-let e1_v = v(xbuf.e1)
-let b1_v = v(xbuf.b1)
-let ts_v = v(xbuf.ts)
-print sink_ratio mirror_ratio nbias_v sl_v a1_v ncas_v pcas_v e1_v b1_v ts_v
+print tail_pa supply_pa sink_ratio mirror_ratio
+print pbias_v nbias_v ncas_v pcas_v
 
 * The operating point must carry iref in its diode and keep the fold's ratios.
 * A false one (a failed .op falls back to a short transient) stops the run, so none of its figures is judged.
@@ -67,10 +67,13 @@ end
 let offset_mv = (v(vbuf) - v(vnin)) * 1e3
 print offset_mv
 
+* output conductance and capacitance at balance
 ac lin 1 1 1
-let gout_ps = abs(real(i(vo))) * 1e12
-print gout_ps
+let gout_ps = abs(real(i(vaout))) * 1e12
+let cout_ff = abs(imag(i(vaout))) / (2 * pi) * 1e15
+print gout_ps cout_ff
 set gout = $&gout_ps
+
 
 tran 0.5m 0.6
 let iout = i(vo)
@@ -98,5 +101,23 @@ setplot noise1
 let noise_nv = inoise_spectrum[40] * 1e9
 let noise_hz = frequency[40]
 print noise_nv noise_hz
+
+* At 10 Hz, in the filter's band: the transconductance's lag as a delay, and each input's admittance,
+* split into a part between the two inputs and a part from each input to vcm
+* (gate current and gate capacitance, much of it through the tail node).
+alter @vaout[acmag]=0
+alter @vainp[acmag]=1
+ac lin 1 10 10
+let w10 = 2 * pi * 10
+let ytrans = i(vaout)
+let ypp = -i(vainp)
+let ynp = -i(vainn)
+let gm10_ns = real(ytrans) * 1e9
+let gm_delay_us = -imag(ytrans) / real(ytrans) / w10 * 1e6
+let gin_ps = -real(ynp) * 1e12
+let cin_ff = -imag(ynp) / w10 * 1e15
+let gcm_ps = real(ypp + ynp) * 1e12
+let ccm_ff = imag(ypp + ynp) / w10 * 1e15
+print gm10_ns gm_delay_us gin_ps cin_ff gcm_ps ccm_ff
 .endc
 .end
