@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 """The behavioural model (model/hubal.py) against the transistor filter at the same corner.
 
-Runs the ota deck (benches/ota.sp) for the OTA's figures, then an .ac and a .noise of hubal_top at the
-nominal code from its held operating point, and prints the model's edges, centre and noise beside the
-transistors' and centre_error_pct, the model's centre against theirs.
-
-The model takes one figure from the transistor IP: the tail current that its bias chain gives every
-OTA, read from the pbias diode MPB at the filter's operating point. The ota bench's chain drives only
-its own OTAs, while in the IP pref also carries the powered-down comparator's units and pbias the
-replica's tails, so its tail runs 3.4% lower at fast_hot. The OTA's gm and lag are scaled to the
-filter's tail (model.hubal.scaled); the model at the ota bench's own tail is printed as well.
+The model takes one figure from the transistor IP, the tail current at the filter's operating point
+(read from the pbias diode MPB), and scales the ota bench's gm and lag to it. The ota bench's bias
+chain drives only its own OTAs, while in the IP pref also feeds the powered-down comparator and pbias
+the other thirteen OTAs. At fast_hot the IP's tail is 3.4% above the ota bench's, and a hand run with
+the powered-down comparator on the ota bench's pref closed about 60% of that gap. The model at the
+ota bench's own tail is printed as well.
 """
 import math
 import re
@@ -24,7 +21,7 @@ import deck  # noqa: E402
 import hubal  # noqa: E402
 import measure  # noqa: E402
 
-# The pbias diode MPB of hubal_bias, eight stacks of two segments, gives each OTA tail 1/20 of its current.
+# pbias diode, eight stacks of two tail segments, so each tail carries 1/20 of it
 MPB = ["@n.{prefix}xbias.xmpb%d_1.nsg13_lv_pmos[ids]" % stack for stack in range(1, 9)]
 
 BODY = """

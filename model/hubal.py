@@ -1,27 +1,22 @@
-"""Behavioural model of the Hubal filter, written as its equations.
+"""Behavioural model of the Hubal filter.
 
-Every OTA is taken from the `ota` bench at the corner: a transconductance gm with the small lag of its
-mirror (gm(s) = gm / (1 + s tau)) from its + to its - input into its output node, an output
-conductance go and capacitance Co there, an admittance between its two inputs (gate current and gate
-capacitance, gin + s Cin) and from each input to vcm (gcm + s Ccm), an input offset and an input-referred
-noise density. The capacitors are read from the filter's netlist and sized with the kit's cap_cmim
-figures, the wire loads with its cparasitic factor, and vout carries the 2 pF load. Node voltages are
-taken against vcm, s = j 2 pi f, and the input is vinp = Vd, vinn = 0.
+Each OTA comes from the ota bench at the corner: gm(s) = gm / (1 + s tau) from its inputs into its
+output, go + s Co at the output, gin + s Cin between the inputs and gcm + s Ccm from each input to vcm,
+an input offset and an input noise density. Capacitors come from the filter netlist and the kit's
+cap_cmim and cparasitic figures, plus the 2 pF load at vout.
 
-Kirchhoff's current law at each node, with the OTAs in their positions (G5 to G7 each two in parallel):
-    H:  s CH H = gm1(s) Vd + gm2(s) (B - H) - (go1 + go2 + s Co1 + s Co2) H - (input admittances at H)
+Node equations, voltages against vcm, input Vd on vinp (G5, G6 and G7 are pairs):
+    H:  s CH H = gm1(s) Vd + gm2(s) (B - H) - (go1 + go2 + s Co1 + s Co2) H - ...
     A:  s CA A = -gm3(s) H - (go3 + s Co3) A - ...
     B:  s CB B = gm4(s) (A - H) - (go4 + s Co4) B - ...
     P:  s C3 P = 2 gm5(s) (H - L) - 2 gm7(s) P - 2 (go5 + go7 + s Co5 + s Co7) P - ...
     L:  s C4 L = 2 gm6(s) P - 2 (go6 + s Co6) L - ...
-where "..." are the input admittances of the OTAs whose inputs sit on that node. With ideal OTAs
-(no lag, no go, no input admittance, CH = 0) these give the textbook sections:
+where ... stands for the input admittances on that node. Ideal OTAs give the textbook sections:
     H/Vd = (gm1/gm2) s^2 / (s^2 + s gm4/CB + gm3 gm4/(CA CB)),   w = gm/sqrt(CA CB), Q = sqrt(CB/CA)
     L/H  = 4 gm5 gm6 / (s^2 C3 C4 + s C4 2 gm7 + 4 gm5 gm6),     w = 2 gm/sqrt(C3 C4), Q = sqrt(C3/C4)
-The model solves the five equations at each frequency. The edges are read from H/Vd and L/H as the
-transistor benches read them (benches/measure.py), the centre is their geometric mean, and the noise
-adds each OTA's input noise, entering as a current gm vn at its output node, through that node's
-transimpedance to vout, over 0.5 to 50 Hz, divided by the peak of L/Vd.
+Edges are read from H/Vd and L/H with the benches' own measure.py. Each OTA's input noise enters as
+gm vn at its output node and is summed in power at vout over 0.5 to 50 Hz, then divided by the peak of
+L/Vd.
 """
 import math
 import re
@@ -32,19 +27,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import measure  # noqa: E402  the transistor benches' own reading of the edges
+import measure  # noqa: E402
 
-# the unknown nodes of the filter, by their names in the netlist, and the driven ones
+# solved and driven nodes
 NODES = ("h", "a", "b", "p", "vout")
 DRIVEN = {"vinp": 1.0, "vinn": 0.0, "vcm": 0.0}
-# Positions of the filter: (+, -, out) of each instance, as spice/hubal_filter.sp wires them. G5, G6
-# and G7 are each two instances in parallel.
+# (+, -, out) of each instance in spice/hubal_filter.sp
 WIRING = {
     "xg1": ("vinp", "vinn", "h"), "xg2": ("b", "h", "h"), "xg3": ("vcm", "h", "a"), "xg4": ("a", "h", "b"),
     "xg5a": ("h", "vout", "p"), "xg5b": ("h", "vout", "p"), "xg7a": ("vcm", "p", "p"), "xg7b": ("vcm", "p", "p"),
     "xg6a": ("p", "vcm", "vout"), "xg6b": ("p", "vcm", "vout"),
 }
-# the band the transistor benches sweep and the noise band of the specification
+# ac sweep of the benches, noise band
 SWEEP = (0.5, 100.0, 40)
 NOISE_BAND = (0.5, 50.0)
 
@@ -81,10 +75,7 @@ class Ota:
         return self.gm / (1 + s * self.tau)
 
 
-# ---------------------------------------------------------------------------------------------
-# inputs: the ota bench's figures and the netlist's capacitors
-
-# the ota bench's figures that the model takes, and their scale to SI units
+# ota bench figures and their scale to SI units
 OTA_FIGURES = {"gm10_ns": 1e-9, "gm_delay_us": 1e-6, "gout_ps": 1e-12, "cout_ff": 1e-15, "gin_ps": 1e-12,
                "cin_ff": 1e-15, "gcm_ps": 1e-12, "ccm_ff": 1e-15, "offset_mv": 1e-3, "noise_nv": 1e-9,
                "noise_hz": 1.0}
@@ -211,10 +202,6 @@ def check_wiring(otas):
                          + ", ".join(f"{name} {otas.get(name)}" for name in wrong + extra))
 
 
-# ---------------------------------------------------------------------------------------------
-# the filter
-
-
 @dataclass(frozen=True)
 class Filter:
     """The filter at one corner: an Ota for each instance of WIRING and the capacitance at each node."""
@@ -255,11 +242,11 @@ class Filter:
         for name, (plus, minus, out) in WIRING.items():
             ota = self.ota[name]
             gm = ota.transconductance(s)
-            # output: gm(s) (v+ - v-) flows out into the node, go + s Co loads it
+            # output
             add(out, plus, -gm)
             add(out, minus, gm)
             add(out, out, ota.go + s * ota.cout)
-            # inputs: gin + s Cin between them, gcm + s Ccm from each to vcm
+            # inputs
             y_in = ota.gin + s * ota.cin
             y_cm = ota.gcm + s * ota.ccm
             add(plus, plus, y_in + y_cm)

@@ -237,6 +237,26 @@ The extracted values come from that run, the schematic ones from `signoff sim si
 
 The picture is made by `python3 doc/plots/layout_png.py build/layout/hubal_ota.gds doc/plots/hubal_ota_layout.png`.
 
+## Model
+
+model/hubal.py writes the filter as its five node equations (H, A, B, P and vout) and solves them at each frequency. Every OTA position holds the OTA that the ota bench measures at the corner, and the capacitors come from spice/hubal_filter.sp with the kit's cap_cmim and cparasitic figures for that corner. The edges are read from v(H)/vd and v(vout)/v(H) with the same code as the transistor benches, and the centre is their geometric mean.
+
+Our first version gave each OTA only gm, output conductance, offset and noise. It came within 0.8% of the transistors at all three corners, but at fast_hot only because three effects cancelled. At ff 70 C the gate current between an OTA's two inputs is 16 pS, which lowers both edges by 4 to 6%. The mirror's pole near 800 Hz delays gm by 200 us, which raises the upper edge by about 2%. The filter's tail current is also 3.4% above the ota bench's, because pref in the IP feeds the powered-down comparator as well as the DAC (a hand run with that comparator on the ota bench's pref closed about 60% of the gap). The ota bench therefore now prints each OTA's terminal admittances at 10 Hz, with its inputs and output at vcm (gm10_ns, gm_delay_us, gout_ps, cout_ff, gin_ps, cin_ff, gcm_ps, ccm_ff), and the model uses all of them. The tail current is the one figure that the model bench takes from the transistor filter, from the pbias diode at the filter's operating point, and gm and its lag are scaled to it.
+
+The model bench (`signoff sim signoff/hubal.toml model --corner C`) runs the ota deck, then an .ac and a .noise of hubal_top at code 12 from its held operating point. Each run takes about 1 CPU minute.
+
+| Corner | Lower edge, model / transistors | Upper edge | Centre | Centre error | At the ota bench's tail | Noise, model / transistors |
+|---|---|---|---|---|---|---|
+| typical | 8.380 / 8.385 Hz | 12.221 / 12.222 Hz | 10.120 / 10.123 Hz | -0.04% | -0.05% | 75.7 / 78.9 uVrms |
+| slow_cold | 8.402 / 8.396 Hz | 12.210 / 12.200 Hz | 10.129 / 10.121 Hz | +0.08% | +0.22% | 68.5 / 71.6 uVrms |
+| fast_hot | 7.688 / 7.680 Hz | 11.457 / 11.464 Hz | 9.385 / 9.383 Hz | +0.02% | -3.48% | 92.8 / 96.7 uVrms |
+
+The model's noise is 4% low at every corner. It takes each OTA's input noise as flat at its 10 Hz density, and it leaves out the bias lines and the 100 kohm source resistors.
+
+The planted fault output_pair_bias_crossed crosses the nbias and ncas pins of one OTA in the output pair G6. The ota bench never sees the filter netlist, so the model keeps its figures while the transistors' upper edge falls from 12.22 to 9.48 Hz at typical, and the centre error reaches +13.6%. At fast_hot the same slip moves the centre error only to -0.77%, and at slow_cold the filter's held operating point is not found.
+
+The long sweeps of 1000 channels before and after the search are not built yet.
+
 ## Known weaknesses
 
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
