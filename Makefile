@@ -10,9 +10,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := signoff/hubal.toml signoff/hubal_core.toml
 LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all netlist schematics rtl layout test check signoff clean
+.PHONY: all netlist schematics rtl flow layout test check signoff clean
 
-all: netlist rtl layout
+all: netlist rtl flow layout
 
 schematics: $(addprefix cells/,$(addsuffix .sch,$(CELLS)))
 
@@ -30,6 +30,10 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 rtl:
 	rtl/build.sh
 
+# The stock OpenROAD flow on hubal_cal into build/flow/, with the routed netlist in kit cells
+flow:
+	rtl/flow.sh
+
 layout: $(LAYOUTS)
 
 # Each script writes build/layout/CELL.gds itself; stdin is closed so that Magic exits on a script error.
@@ -40,7 +44,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
 # every configuration runs, and a failed one fails the target at the end
-signoff: netlist rtl layout
+signoff: netlist rtl flow layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlist rtl layout

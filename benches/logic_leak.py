@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Supply current of hubal_cal's kit-cell netlist in its done state, clock stopped and running."""
+"""Supply current of hubal_cal's routed netlist in kit cells in its done state, clock stopped and running.
+
+The netlist is the OpenROAD flow's final one (build/flow/hubal_cal_routed.spice from rtl/flow.sh), with
+its clock tree, port and fanout buffers; its filler cells have no transistors and are left out.
+"""
 import re
 import subprocess
 import sys
@@ -8,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 
-NETLIST = deck.ROOT / "build" / "rtl" / "hubal_cal_cells.spice"
+NETLIST = deck.ROOT / "build" / "flow" / "hubal_cal_routed.spice"
 STATE_BENCH = deck.ROOT / "benches" / "common" / "done_state.sv"
 RTL = deck.ROOT / "rtl" / "hubal_cal.sv"
 
@@ -41,27 +45,47 @@ def parse_state(text):
     return state
 
 
+def stored_values(lines, state):
+    """The value on each net that a chain of buffers and inverters carries from a register-named net.
+
+    The flow buffers ports and fanouts, so a flop's output net may hold no register's name; it then
+    reaches one through buffers (same value) and inverters (the complement).
+    """
+    follows = {}
+    for words in lines:
+        if re.fullmatch(r"sg13g2_(buf|inv)_\d+", words[-1]):
+            follows.setdefault(words[2], []).append((words[1], words[-1].startswith("sg13g2_inv")))
+
+    def value(net, seen=()):
+        if net in state:
+            return state[net]
+        for out, inverting in follows.get(net, []):
+            if out not in seen:
+                found = value(out, seen + (net,))
+                if found is not None:
+                    return 1 - found if inverting else found
+        return None
+    return value
+
+
 def flop_conditions(netlist, state, vdd, instance="xcal"):
     """.ic lines that load each flip-flop of the netlist with its done-state value.
 
-    A flop whose output net has no register's name feeds an inverter that drives one, and then holds
-    the complement. The clock is low, so the slave latch holds the state (net5 equals Q, net1 and net2
-    are its complement) and the master passes D, which equals Q in the done state (net4 equals Q, net6
-    and Db are its complement). The local clock phases are set as well, since from zero both
-    transmission gates of the slave would conduct and clear it.
+    A flop whose output net has no register's name reaches one through buffers and inverters, and
+    holds its value or complement. The clock is low, so the slave latch holds the state (net5 equals
+    Q, net1 and net2 are its complement) and the master passes D, which equals Q in the done state
+    (net4 equals Q, net6 and Db are its complement). The local clock phases are set as well, since
+    from zero both transmission gates of the slave would conduct and clear it.
     """
     lines = [line.split() for line in netlist.splitlines() if line.startswith("X")]
-    inverted = {words[2]: words[1] for words in lines if words[-1] == "sg13g2_inv_1"}
+    stored = stored_values(lines, state)
     conditions = []
     for words in lines:
         if not words[-1].startswith("sg13g2_dfrbpq"):
             continue
         name, output = words[0].lower(), words[1]
-        if output in state:
-            value = state[output]
-        elif output in inverted and inverted[output] in state:
-            value = 1 - state[inverted[output]]
-        else:
+        value = stored(output)
+        if value is None:
             raise deck.RunError(f"flip-flop {words[0]} drives {output}, which holds no register")
         high, low = (vdd, 0.0) if value else (0.0, vdd)
         nodes = {output.lower(): high, f"{name}.net5": high, f"{name}.net4": high, f"{name}.net1": low,
@@ -88,7 +112,7 @@ def check_done(found, state):
 def measure(env, folder):
     """Run the leakage deck from the done state; returns its figures, checked against that state."""
     if not NETLIST.is_file():
-        raise deck.RunError(f"{NETLIST}: no such file (run make rtl)")
+        raise deck.RunError(f"{NETLIST}: no such file (run make flow)")
     state = done_state(folder)
     if expected_code(state) == 12:
         raise deck.RunError("the done state holds the nominal code, so it can't be told from a reset")

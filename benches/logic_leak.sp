@@ -1,6 +1,6 @@
-* hubal_cal in kit cells: supply current in the done state, clock stopped and running
+* hubal_cal as routed, in kit cells: supply current in the done state, clock stopped and running
 
-.include $ROOT/build/rtl/hubal_cal_cells.spice
+.include $ROOT/build/flow/hubal_cal_routed.spice
 
 vdd vdd 0 {vdd}
 xcal clk rst_n cal_en cmp code0 code1 code2 code3 code4 done pd rst conn flp swp vdd 0 hubal_cal
@@ -34,7 +34,8 @@ save vdd#branch vdd done pd code0 code1 code2 code3 code4
 * The operating point is solved with every flip-flop's nodes held at their done state (.ic without uic),
 * which keeps the state at ff 70 C where a start from zero nodes flipped a latch in the first step.
 * Kit cells need steps near 1e-19 s at their edges, and the smallest step is 1e-11 of the largest.
-tran 10n 22.5u 0 10n
+* At a 10 ns largest step the routed netlist's first clock edge went below that (x0.db, typical), so we cap it at 5 ns.
+tran 10n 22.5u 0 5n
 
 meas tran idd_stopped avg vdd#branch from=10u to=20u
 let idd_na = -idd_stopped * 1e9

@@ -184,6 +184,25 @@ def test_flop_conditions_refuse_a_flop_without_a_register():
         logic_leak.flop_conditions(LOGIC_CELLS.replace("dfrbpq", "dlhq"), {"done": 1}, 1.2)
 
 
+ROUTED_CELLS = """.SUBCKT hubal_cal clk rst_n code_2_ done VDD VSS
+X0 net4 clknet_0_clk d0 rst_n VDD VSS sg13g2_dfrbpq_1
+X1 done net4 VDD VSS sg13g2_buf_1
+X2 _005_ clknet_0_clk d1 rst_n VDD VSS sg13g2_dfrbpq_1
+X3 net6 _005_ VDD VSS sg13g2_inv_1
+X4 code_2_ net6 VDD VSS sg13g2_buf_1
+X5 _NC1 clknet_0_clk VDD VSS sg13g2_inv_1
+.ENDS
+"""
+
+
+def test_flop_conditions_follow_the_flows_buffers_and_inverters():
+    # the flow's port buffers: done through a buffer, code_2_ stored inverted ahead of an inverter and a buffer
+    lines = logic_leak.flop_conditions(ROUTED_CELLS, {"done": 1, "code_2_": 1}, 1.2).splitlines()
+    assert len(lines) == 2
+    assert "v(xcal.net4)=1.2" in lines[0] and "v(xcal.x0.net1)=0.0" in lines[0]
+    assert "v(xcal._005_)=0.0" in lines[1] and "v(xcal.x2.net2)=1.2" in lines[1]
+
+
 def test_check_done_compares_with_the_rtl_state():
     state = logic_leak.parse_state("code=11111 done=1 pd=1")
     logic_leak.check_done({"code_final": 31.0, "done_level": 1.0, "pd_level": 1.0}, state)

@@ -41,3 +41,15 @@ clk rst_n cal_en cmp code_0_ code_1_ code_2_ code_3_ code_4_ done pd rst conn fl
 ```
 
 The typical synthesis has 137 cells, of which 25 are sg13g2_dfrbpq_1 flip-flops. `benches/logic_leak.sp` holds the netlist in its reset state with the clock stopped and prints its supply current as `idd_na`.
+
+## Place and route
+
+`rtl/flow.sh` (or `make flow`) runs the kit's stock OpenROAD flow from `/opt/orfs/flow` on hubal_cal and writes only into `build/flow/`. The settings are in `rtl/flow/config.mk` and the constraints in `rtl/flow/constraint.sdc`. The flow repairs at the slow and fast corners together (CORNERS = slow fast) with a 5% derate early and late, and synthesises with `-nofsm` so that the 25 registers keep their RTL names and binary phase code. The core is 75 um square inside the supply ring margin. Clock tree leaves hold 8 sinks at most because of the Liberty fanout limit of 8, routing tracks follow the cells' 0.48 um by 0.42 um grid, and the filler is sg13g2_fill cells only, because decap cells leak. Inputs and outputs are constrained at a fifth of the 244140.625 ns period, early and late. The run takes about 85 s on two cores.
+
+| File | Contents |
+|---|---|
+| results/ihp-sg13g2/hubal_cal/base/6_final.odb, .gds, .v, .spef | routed design, its netlist without fillers and its extracted parasitics |
+| hubal_cal_routed.spice | the routed netlist as `.subckt hubal_cal`, in the port order of `hubal_cal_cells.spice` |
+| flow.log, times.txt | the flow's output and its run time |
+
+The fillers have empty subcircuits in the kit, so the routed SPICE netlist leaves them out. It keeps the clock tree, port and fanout buffers. `benches/logic_leak.py` loads each flip-flop from the register it reaches through buffers and inverters, because port buffers leave a flop's output net without the register's name. The `flow` bench (`benches/flow.py`) takes the route violations from the detailed router's log and DRC report. It then times the final netlist with its SPEF in OpenSTA, one session for each corner, and prints `route_violations` and the setup and hold slack at both corners.
