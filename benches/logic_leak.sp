@@ -34,8 +34,9 @@ save vdd#branch vdd done pd code0 code1 code2 code3 code4
 * The operating point is solved with every flip-flop's nodes held at their done state (.ic without uic),
 * which keeps the state at ff 70 C where a start from zero nodes flipped a latch in the first step.
 * Kit cells need steps near 1e-19 s at their edges, and the smallest step is 1e-11 of the largest.
-* At a 10 ns largest step the routed netlist's first clock edge went below that (x0.db, typical), so we cap it at 5 ns.
-tran 10n 22.5u 0 5n
+* The routed netlist's clock tree gives sharp edges, and at a largest step of 5 or 10 ns its flops' first
+* clock edges failed to converge (slow_cold), so the largest step is 2 ns.
+tran 10n 22.5u 0 2n
 
 meas tran idd_stopped avg vdd#branch from=10u to=20u
 let idd_na = -idd_stopped * 1e9
