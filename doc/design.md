@@ -253,7 +253,7 @@ The model bench (`signoff sim signoff/hubal.toml model --corner C`) runs the ota
 
 The model's noise is 4% low at every corner. It takes each OTA's input noise as flat at its 10 Hz density, and it leaves out the bias lines and the 100 kohm source resistors.
 
-The planted fault output_pair_bias_crossed crosses the nbias and ncas pins of one OTA in the output pair G6. The ota bench never sees the filter netlist, so the model keeps its figures while the transistors' upper edge falls from 12.22 to 9.48 Hz at typical, and the centre error reaches +13.6%. At fast_hot the same slip moves the centre error only to -0.77%, and at slow_cold the filter's held operating point is not found.
+The planted fault damping_bias_crossed crosses the nbias and ncas pins of one OTA of the lowpass's damping pair G7. The ota bench never sees the filter netlist, so the model keeps its figures while the transistors' lowpass loses damping. With the patch applied to a copy, `signoff sim signoff/hubal.toml model` gave a centre error of -7.80% at typical, -15.27% at fast_hot and -2.84% at slow_cold (extracted core). A first choice, the same slip on one OTA of the output pair G6, moved the error only to -0.77% at fast_hot, and at slow_cold the filter's held operating point was not found; the same slip on G5, and the tail and cascode lines crossed on G6, also lost the operating point at slow_cold.
 
 The long sweeps of 1000 channels before and after the search are not built yet.
 
