@@ -44,7 +44,7 @@ The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed
 
 ## Results
 
-The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim beside its kit-cell netlist. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
+The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim, and its leakage comes from the routed netlist of the OpenROAD flow in kit cells, held in its done state. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
 
 <!-- results -->
 
