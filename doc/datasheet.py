@@ -73,6 +73,8 @@ def limit_text(row):
 
 def status(value, row):
     low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        return "printed"
     inside = (low is None or value >= low) and (high is None or value <= high)
     if row.get("stretch"):
         return "met (stretch)" if inside else "missed (stretch)"

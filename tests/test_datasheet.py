@@ -57,3 +57,7 @@ def test_wrong_header_fails(tmp_path):
     path.write_text("name,value\nlow_edge,7.9\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.figures(path)
+
+
+def test_row_without_limits_is_printed():
+    assert datasheet.status(8.4, {"name": "low_edge_untrimmed", "stretch": True}) == "printed"

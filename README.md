@@ -30,7 +30,7 @@ Recalibration at typical (`signoff sim signoff/hubal.toml recalibration --corner
 
 The crossings of the specification's ranges (ss at 1.32 V and 0 C, ff at 1.08 V and 70 C, and the passives against the transistors) were run by hand for each block's shortest bench. Their figures and commands are in doc/crossings.md.
 
-In the full CI run, eight single-thread ngspice runs share 8 cores. top takes about 18 minutes a corner, thd about 13, calibration 6 to 10 at each of its five corners, recalibration about 13 (hand run), logic_leak about 4.5 on the routed netlist (also inside top), model about 1, stability, noise and the mismatch samples under 2 minutes each, and dac, logic and flow under a minute (the flow itself runs once in the Makefile, about 75 s).
+The full CI run of commit e985b99 (`.ci/run` on a clean clone, eight single-thread ngspice runs sharing 8 cores) took 2386 s, ending SIGNOFF OPEN for hubal and SIGNOFF PASS for hubal_core. top takes about 18 minutes a corner, thd about 13, calibration 6 to 10 at each of its five corners, recalibration about 13 (hand run), logic_leak about 4.5 on the routed netlist (also inside top), model about 1, stability, noise and the mismatch samples under 2 minutes each, and dac, logic and flow under a minute (the flow itself runs once in the Makefile, about 75 s).
 
 ![Iout against the differential input](doc/plots/ota_iout.png)
 ![gm against the differential input](doc/plots/ota_gm.png)

@@ -42,6 +42,8 @@ After the supply ramp, release rst_n and raise cal_en. The search takes 54.5 ms 
 
 The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
 
+The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 71.3 nA at typical (44.2 nA analog, 27.2 nA logic with the clock stopped), 41.0 nA at slow_cold and 1002 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
+
 ## Results
 
 The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim, and its leakage comes from the routed netlist of the OpenROAD flow in kit cells, held in its done state. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.

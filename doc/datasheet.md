@@ -43,40 +43,42 @@ After the supply ramp, release rst_n and raise cal_en. The search takes 54.5 ms 
 
 The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
 
+The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 71.3 nA at typical (44.2 nA analog, 27.2 nA logic with the clock stopped), 41.0 nA at slow_cold and 1002 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
+
 ## Results
 
-The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim beside its kit-cell netlist. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
+The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim, and its leakage comes from the routed netlist of the OpenROAD flow in kit cells, held in its done state. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
 
-The figures below are from the full CI run of commit b7c273b (extracted OTA and DAC; the calibration rows gave no value because the slow_cold run stopped in its edge sweep). Each is the worst of the corners or samples that its row names.
+The figures below are from the full CI run (.ci/run on a clean clone) of commit e985b99. Each is the worst of the corners or samples that its row names.
 
 | Row | Limit | Unit | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Lower edge (highpass -3 dB) after calibration | 7.2 to 8.8 | Hz | not measured | | extracted core | open, in signoff/pending |
-| Upper edge (lowpass -3 dB) after calibration | 10.8 to 13.2 | Hz | not measured | | extracted core | open, in signoff/pending |
-| Lower edge at the nominal code, before calibration | printed only | Hz | not measured | | extracted core | open, in signoff/pending |
-| Upper edge at the nominal code, before calibration | printed only | Hz | not measured | | extracted core | open, in signoff/pending |
-| Distance of the calibrated code from the code that best sets the edges | at most 1 | LSB | not measured | | extracted core | open, in signoff/pending |
-| Time from calibrate-enable to done | at most 60 | ms | not measured | | extracted core | open, in signoff/pending |
+| Lower edge (highpass -3 dB) after calibration | 7.2 to 8.8 | Hz | 9.045 | slow_cold | extracted core | missed |
+| Upper edge (lowpass -3 dB) after calibration | 10.8 to 13.2 | Hz | 13.14 | slow_cold | extracted core | met |
+| Lower edge at the nominal code, before calibration | printed only | Hz | 8.396 | slow_cold | extracted core | printed |
+| Upper edge at the nominal code, before calibration | printed only | Hz | 12.22 | typical | extracted core | printed |
+| Distance of the calibrated code from the code that best sets the edges | at most 1 | LSB | 6 | slow_cold | extracted core | missed |
+| Time from calibrate-enable to done | at most 60 | ms | 54.52 | typical | extracted core | met |
 | Lower edge against the typical lower edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -4.239 | typical sample 14 | extracted core | met |
 | Upper edge against the typical upper edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -6.299 | typical sample 13 | extracted core | met |
 | 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 26.96 | typical | extracted core | met |
 | 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 24.07 | slow_cold | extracted core | met |
-| Supply current after calibration | at most 100 | nA | 63.61 | typical | extracted core | met |
-| Supply current after calibration, stretch | at most 50 | nA | 63.61 | typical | extracted core | missed (stretch) |
+| Supply current after calibration | at most 100 | nA | 71.34 | typical | extracted core | met |
+| Supply current after calibration, stretch | at most 50 | nA | 71.34 | typical | extracted core | missed (stretch) |
 | Output noise 0.5 to 50 Hz over the passband peak gain | at most 100 | uVrms | 96.66 | fast_hot | extracted core | met |
 | Output noise 0.5 to 50 Hz over the passband peak gain, stretch | at most 60 | uVrms | 96.66 | fast_hot | extracted core | missed (stretch) |
 | THD, 20 mVpp differential at 10 Hz, calibrated code held | at most -40 | dB | -53.72 | slow_cold | extracted core | met |
 | Phase margin of the least damped OTA feedback loop with its real load | at least 60 | deg | not measured | | extracted core | open, in signoff/pending |
 | Off-switch leakage into the DAC output at 70 C | at most 0.1 | LSB | 0.02512 | fast_hot temp=70 | extracted core | met |
-| Model centre frequency (geometric mean of the edges) against the transistors | -3 to 3 | % | not measured | | model | open, in signoff/pending |
-| Failed checks of the self-checking bench around the model | at most 0 |  | not measured | | RTL in Icarus | open, in signoff/pending |
-| Checked searches, one for each target code at least | at least 32 |  | not measured | | RTL in Icarus | open, in signoff/pending |
-| Outputs unknown after reset | at most 0 |  | not measured | | RTL in Icarus | open, in signoff/pending |
-| Detailed-route violations of the logic | at most 0 |  | not measured | | routed netlist | open, in signoff/pending |
-| Setup slack at the slow corner, 5% derate | at least 0 | ns | not measured | | routed netlist | open, in signoff/pending |
-| Hold slack at the slow corner, 5% derate | at least 0 | ns | not measured | | routed netlist | open, in signoff/pending |
-| Setup slack at the fast corner, 5% derate | at least 0 | ns | not measured | | routed netlist | open, in signoff/pending |
-| Hold slack at the fast corner, 5% derate | at least 0 | ns | not measured | | routed netlist | open, in signoff/pending |
+| Model centre frequency (geometric mean of the edges) against the transistors | -3 to 3 | % | 0.076 | slow_cold | model | met |
+| Failed checks of the self-checking bench around the model | at most 0 |  | 0 | typical | RTL in Icarus | met |
+| Checked searches, one for each target code at least | at least 32 |  | 42 | typical | RTL in Icarus | met |
+| Outputs unknown after reset | at most 0 |  | 0 | typical | RTL in Icarus | met |
+| Detailed-route violations of the logic | at most 0 |  | 0 | typical | routed netlist | met |
+| Setup slack at the slow corner, 5% derate | at least 0 | ns | 1.953e+05 | typical | routed netlist | met |
+| Hold slack at the slow corner, 5% derate | at least 0 | ns | 0.246 | typical | routed netlist | met |
+| Setup slack at the fast corner, 5% derate | at least 0 | ns | 1.953e+05 | typical | routed netlist | met |
+| Hold slack at the fast corner, 5% derate | at least 0 | ns | 0.0752 | typical | routed netlist | met |
 | Lower edge after calibration, ss, wcs capacitors, 70 C | 7.2 to 8.8 | Hz | 7.86 | slow_cold temp=70 | extracted core | met |
 | Upper edge after calibration, ss, wcs capacitors, 70 C | 10.8 to 13.2 | Hz | 11.41 | slow_cold temp=70 | extracted core | met |
 | Calibrated code against the best code, ss, wcs capacitors, 70 C | at most 1 | LSB | 2 | slow_cold temp=70 | extracted core | missed |
