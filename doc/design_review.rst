@@ -56,10 +56,11 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - About 18 nA of logic leakage and 66 nA of decap fill are outside the supply figure, and a
        floating comparator output draws crowbar current in the first flip-flop.
      - blocks supply_current in silicon
-     - ``top`` adds the leakage of the Yosys netlist in kit cells to the analog current; no decap
-       fill; the comparator output is clamped to vss when powered down and reaches the logic through
+     - ``top`` adds the leakage of the OpenROAD flow's routed netlist in kit cells to the analog
+       current; the flow fills with sg13g2_fill cells only, no decap; the comparator output is clamped to vss when powered down and reaches the logic through
        a kit buffer.
-     - ``top`` prints idd_analog_na, idd_logic_na and idd_na, with the logic in its done state (F9).
+     - ``top`` prints idd_analog_na, idd_logic_na and idd_na, with the logic in its done state (F9);
+       CI run of e985b99: 71.3 nA at typical, 27.2 nA of it logic.
    * - R7
      - At 70 C with wcs capacitors the needed code is 30.4 of 31, 0.6 LSB spare.
      - degrades edge margin hot
@@ -177,7 +178,7 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
    * - F9
      - The logic's leakage is taken after a reset, not in its done state.
      - supply_current not measured as specified
-     - The kit-cell netlist is loaded with the done state of an RTL search and checked against it;
+     - The routed kit-cell netlist is loaded with the done state of an RTL search and checked against it;
        its current is read with the clock stopped and, from the charge of two clock periods, with the
        clock running.
      - ``top`` prints idd_logic_na and idd_logic_clocked_na; ``logic_leak`` alone at every corner.
