@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := signoff/hubal.toml signoff/hubal_core.toml
 LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all netlist schematics rtl flow layout test check signoff clean
+.PHONY: all netlist schematics rtl flow layout test check signoff sweep clean
 
 all: netlist rtl flow layout
 
@@ -52,6 +52,21 @@ check: netlist rtl layout
 	python3 -m pytest -q tests
 
 test: signoff check
+
+# Model sweeps outside CI: block-bench mismatch samples at each corner, then 1000 channels
+SWEEP_CORNERS := typical slow_cold fast_hot
+SWEEP_SAMPLES := $(foreach corner,$(SWEEP_CORNERS),$(BUILD)/sweep/$(corner)/spec/values.csv)
+
+$(BUILD)/sweep/%/spec/values.csv: tools/sweep.toml $(NETLISTS) $(LAYOUTS)
+	@mkdir -p $(BUILD)/sweep
+	signoff sim tools/sweep.toml ota bias dac comparator ladder --corner $* -j 2 --out $(BUILD)/sweep/$* \
+		> $(BUILD)/sweep/$*.log 2>&1 || { tail -20 $(BUILD)/sweep/$*.log; exit 1; }
+
+# a full signoff run of signoff/hubal.toml, for the calibration bench's codes and the mismatch bench's samples
+SWEEP_REFERENCE ?= $(BUILD)/signoff/hubal
+
+sweep: $(SWEEP_SAMPLES)
+	python3 model/sweep.py --samples $(BUILD)/sweep --reference $(SWEEP_REFERENCE) --out doc/sweeps.md
 
 clean:
 	rm -rf $(BUILD)

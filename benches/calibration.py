@@ -23,9 +23,9 @@ xtc5 tc4 xtop.pbias vdd vdd sg13_lv_pmos w=2.2u l=10u
 vtail vdd tcopy 0.35
 
 .control
-save c0 c1 c2 c3 c4 done pd vdd i(vtail)
+save c0 c1 c2 c3 c4 done pd vdd i(vtail) xtop.r xtop.tth
 tran 10u 64m 0 10u
-wrdata search_tail.txt i(vtail) v(c0) v(c1) v(c2) v(c3) v(c4) v(pd) v(vdd)
+wrdata search_tail.txt i(vtail) v(c0) v(c1) v(c2) v(c3) v(c4) v(pd) v(vdd) v(xtop.r) v(xtop.tth)
 meas tran t_done when v(done)=0.6 rise=1
 let time_ms = (t_done - {cal_en}) * 1e3
 meas tran bit0 find v(c0) at=63m
@@ -60,15 +60,20 @@ def tail_currents(path, code):
     The tail follows the code, so the search figure is taken only while the search holds the final
     code, over the settled second half of each such stretch.
     """
+    if not Path(path).is_file():
+        raise measure.MeasureError(f"no search waveform {path}")
     rows = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
+        if not words:
+            continue
         try:
             numbers = [float(word) for word in words]
         except ValueError:
-            continue
-        if len(numbers) == 16:
-            rows.append((numbers[0], abs(numbers[1]), numbers[3:12:2], numbers[13], numbers[15]))
+            raise measure.MeasureError(f"{path}: unreadable line '{line.strip()}'") from None
+        if len(numbers) != 20:
+            raise measure.MeasureError(f"{path}: {len(numbers)} columns where wrdata writes 20")
+        rows.append((numbers[0], abs(numbers[1]), numbers[3:12:2], numbers[13], numbers[15]))
     stretches, current = [], []
     for time, tail, bits, pd, vdd in rows:
         held = sum((bit > vdd / 2) << k for k, bit in enumerate(bits))

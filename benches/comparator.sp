@@ -1,7 +1,7 @@
 * hubal_comparator: offset, delay, input leakage, supply current and pd clamp
 
-* The default abstol of 1e-15 stalls the transient on the pA gate currents of the pd instance, so it is relaxed here.
-.options abstol=1e-14
+* abstol stays at the header's 1e-13. With 1e-14 the floating nodes of the pd instance cut nearly every
+* step and the run did not finish, so leakage figures below about 0.1 pA are not resolved.
 
 * bias from the DAC at code 12 and the bias block, as in the IP
 vdd vdd 0 {vdd}
@@ -20,29 +20,42 @@ xdac d0 d1 d2 d3 d4 d0n d1n d2n d3n d4n pref itune vdd 0 hubal_dac
 xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
 vinp inp 0 {vcm - 0.15}
 
+* Each comparator puts an NMOS gate on the reference diode, so every other instance gets its own copy of
+* the bias block on its own 10 nA. Only the reference diode matters to the comparator.
+.subckt reference iref vdd
+ir vdd iref 10n
+it vdd itune 14n
+xbias iref itune pref pbias nbias ncas pcas vdd 0 hubal_bias
+.ends
+
 * slow ramp down then up across inp
 vramp inn 0 pwl(0 {vcm - 0.13} 2m {vcm - 0.17} 4m {vcm - 0.13})
 vdda vdda 0 {vdd}
-xramp inp inn 0 pref out vdda 0 hubal_comparator
+xramp inp inn 0 iref out vdda 0 hubal_comparator
 cout out 0 5f
 
 * the replica's ramp, 150 mV in 16 clock periods, through the threshold at 2 ms
 vstep instep 0 pwl(0 {vcm - 0.13} 1m {vcm - 0.13} 3m {vcm - 0.13 - 0.0768})
-xstep inp instep 0 pref outstep vdd 0 hubal_comparator
+xrstep refstep vdd reference
+xstep inp instep 0 refstep outstep vdd 0 hubal_comparator
 xbstep cmpstep outstep vdd 0 sg13g2_buf_1
 
 * static input leakage on either side of the decision
 vfar infar 0 {vcm}
-xfar inp infar 0 pref outfar vdd 0 hubal_comparator
+xrfar reffar vdd reference
+xfar inp infar 0 reffar outfar vdd 0 hubal_comparator
 vhigh inhigh 0 {vcm - 0.1}
-xhigh inp inhigh 0 pref outhigh vdd 0 hubal_comparator
+xrhigh refhigh vdd reference
+xhigh inp inhigh 0 refhigh outhigh vdd 0 hubal_comparator
 vlow inlow 0 {vcm - 0.2}
-xlow inp inlow 0 pref outlow vdd 0 hubal_comparator
+xrlow reflow vdd reference
+xlow inp inlow 0 reflow outlow vdd 0 hubal_comparator
 
 * powered down
 vddoff vddoff 0 {vdd}
 vpd pdoff 0 {vdd}
-xoff inp inp pdoff pref outoff vddoff 0 hubal_comparator
+xroff refoff vdd reference
+xoff inp inp pdoff refoff outoff vddoff 0 hubal_comparator
 
 .control
 tran 2u 4m

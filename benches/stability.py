@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Phase margin of every OTA feedback loop of hubal_filter and of the nbias loop, each broken in turn with its real loads."""
-import re
 import sys
 from pathlib import Path
 
@@ -82,18 +81,28 @@ lbreak replica tp 1e12
 cbreak tp test 1
 vtest test 0 dc 0 ac 1
 .control
-op
-let iref_diode_ratio = ({iref_sum}) / 10n
+{probe}
 let follower_v = v(replica) - v(nbias)
-print iref_diode_ratio follower_v
+let loop_dc_v = v(replica) - v(tp)
+print follower_v loop_dc_v
 ac dec 40 1 1meg
 let ret = -v(replica) / v(tp)
 wrdata loop.txt real(ret) imag(ret)
 .endc
 """
 
-# ten filter OTAs and the four replica OTAs, whose sinks join nbias through a switch while calibrating
+# ten filter OTAs and the four replica OTAs, whose sinks are counted on nbias in both modes
 NBIAS_LOADS = 14
+
+# Every drawn OTA's sinks hang on nbias. A cold .op of the whole deck at ss 0 C failed every stepping
+# method with fourteen of them there (seven were solved), so the held point drives their gates from a
+# unity copy of nbias, which gmin stepping solves, and its nodes seed the real deck.
+NBIAS_COPY = "nbcopy"
+
+
+def nbias_loads(gate):
+    line = "xload{} vcm vcm vcm pbias {} ncas pcas vdd 0 hubal_ota"
+    return "\n".join(line.format(index, gate) for index in range(NBIAS_LOADS))
 
 
 def opened_bias(netlist):
@@ -120,39 +129,39 @@ def opened_bias(netlist):
     return "\n".join(lines)
 
 
-def bias_nodesets(lines):
-    """The bias block's nodesets out of a filter loop's, with the replica node brought out as in the open block."""
-    kept = []
-    for line in lines.splitlines():
-        match = re.match(r"^\.nodeset v\(([^)]+)\)=(\S+)$", line)
-        if not match:
-            continue
-        node, value = match.groups()
-        if node == "xbias.replica":
-            kept += [f".nodeset v(replica)={value}", f".nodeset v(tp)={value}"]
-        elif node.startswith("xbias.") or node in deck.BIAS_LINES or node == "iref":
-            kept.append(line)
-    if not kept:
-        raise deck.RunError("no nodesets of the bias block")
+def seeds(lines):
+    """The held point's nodesets for the real deck, which has no copy of nbias."""
+    kept = [line for line in lines.splitlines() if not line.startswith(f".nodeset v({NBIAS_COPY})=")]
+    for node in ("nbias", "replica", "tp"):
+        if not any(line.startswith(f".nodeset v({node})=") for line in kept):
+            raise deck.RunError(f"the held point has no {node}")
     return "\n".join(kept)
 
 
-def nbias_margin(env, folder, seed):
-    """Margin of the nbias loop, solved from the bias block's operating point in a filter loop's run.
-
-    At ss with the drawn OTAs a cold .op of this deck fell back to a transient with the bias chain off.
-    """
-    loads = "\n".join(f"xload{index} vcm vcm vcm pbias nbias ncas pcas vdd 0 hubal_ota" for index in range(NBIAS_LOADS))
-    iref_sum = " + ".join(f"abs({name.format(prefix='')})" for name in deck.IREF_DIODE)
-    body = NBIAS_BENCH.format(bias=opened_bias(env["netlist"]), loads=loads, iref_sum=iref_sum, supply=SUPPLY)
-    body = deck.with_nodesets(body, bias_nodesets(seed))
-    log = deck.run("loop_nbias", deck.compose("hubal_bias nbias loop", body, env), folder)
-    deck.converged(log, "loop_nbias")
-    found = deck.values(log, "iref_diode_ratio", "follower_v")
-    print(f"nbias_iref_diode_ratio = {found['iref_diode_ratio']:.4f}")
+def check_loop_point(log, tolerance=1e-3):
+    """The follower must conduct, and the loop must close at DC through lbreak."""
+    found = deck.values(log, "follower_v", "loop_dc_v")
     print(f"nbias_follower_v = {found['follower_v']:.4f}")
-    if not 0.9 < found["iref_diode_ratio"] < 1.02 or found["follower_v"] <= 0:
-        raise deck.RunError("nbias loop: false operating point")
+    print(f"nbias_loop_dc_mv = {1e3 * found['loop_dc_v']:.4f}")
+    if found["follower_v"] <= 0:
+        raise deck.RunError(f"nbias loop: follower at {found['follower_v']:.4f} V")
+    if abs(found["loop_dc_v"]) > tolerance:
+        raise deck.RunError(f"nbias loop: replica {1e3 * found['loop_dc_v']:.3f} mV away from the follower gate")
+    return found
+
+
+def nbias_margin(env, folder):
+    """Margin of the nbias loop, solved from a held point with the loads' gates on a copy of nbias."""
+    bias = opened_bias(env["netlist"])
+    title = "hubal_bias nbias loop"
+    body = NBIAS_BENCH.format(bias=bias, loads=nbias_loads("nbias"), supply=SUPPLY, probe=deck.op_probe())
+    copied = nbias_loads(NBIAS_COPY) + f"\ne{NBIAS_COPY} {NBIAS_COPY} 0 nbias 0 1"
+    held_body = NBIAS_BENCH.format(bias=bias, loads=copied, supply=SUPPLY, probe="")
+    lines, held = deck.nodesets(title + ", loads on a copy of nbias", held_body, env, folder, [])
+    log = deck.run("loop_nbias", deck.compose(title, deck.with_nodesets(body, seeds(lines)), env), folder)
+    deck.check_op(log, held, label="nbias_")
+    check_loop_point(log)
+
     frequency, (real, imag) = measure.read_wrdata(folder / "loop.txt", 2)
     margin, crossing = measure.phase_margin(frequency, real + 1j * imag)
     print(f"pm_nbias_deg = {margin:.2f}")
@@ -163,7 +172,7 @@ def nbias_margin(env, folder, seed):
 def main():
     env = deck.environment()
     folder = Path(env["dir"])
-    margins, seed = {}, ""
+    margins = {}
     source = (deck.ROOT / "spice" / "hubal_filter.sp").read_text()
     ports = next(line.split()[2:] for line in source.splitlines() if line.startswith(".subckt"))
     for name, (instances, pin, net) in LOOPS.items():
@@ -171,14 +180,14 @@ def main():
         body = BENCH.format(filter=opened(source, instances, pin, net), net=net, ret=ret, probe=deck.op_probe(),
                             supply=SUPPLY)
         holds = ["h", "vout"] + [node if node == ret else f"xf.{node}" for node in ("a", "b", "p")]
-        _, seed = deck.small_signal(f"loop_{name}", f"hubal_filter {name} loop", body, env, folder, holds,
-                                    prefix="", label=f"{name}_", stdcells=False)
+        deck.small_signal(f"loop_{name}", f"hubal_filter {name} loop", body, env, folder, holds,
+                          prefix="", label=f"{name}_", stdcells=False)
         frequency, (real, imag) = measure.read_wrdata(folder / "loop.txt", 2)
         margin, crossing = measure.phase_margin(frequency, real + 1j * imag)
         margins[name] = margin
         print(f"pm_{name}_deg = {margin:.2f}")
         print(f"fc_{name}_hz = {crossing:.3f}")
-    margins["nbias"] = nbias_margin(env, folder, seed)
+    margins["nbias"] = nbias_margin(env, folder)
     worst = min(margins, key=margins.get)
     print(f"phase_margin_deg = {margins[worst]:.2f}")
     print(f"worst_loop_{worst} = 1")

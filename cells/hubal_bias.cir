@@ -33,7 +33,7 @@ MRS2 replica nbias rsl vss nmos w=0.4u l=10u stack=7
 MRL rsl nbias vss vss nmos w=1u l=0.13u stack=32
 MF vdd replica nbias vss nmos w=0.3u l=10u stack=8 ; follower, 24 um2 so its gate takes about 1 pA
 MPD nbias iref vss vss nmos w=0.5u l=10u stack=15 ; 2 nA pull-down at a fifth of the reference diode's W/L, sets the follower pole against the sink gates
-CC replica vss cmim w=20u l=20u ; 0.6 pF dominant pole, unity gain near 0.8 kHz against the follower pole near 2.4 kHz at ff 70 C
+CC replica vdd cmim w=20u l=20u ; 0.6 pF dominant pole, unity gain near 0.8 kHz against the follower pole near 2.4 kHz at ff 70 C. To vdd, so the supply ramp lifts the replica node and nbias is up within the ramp; to vss it charged at the replica current and nbias took 5 ms to rise at slow_cold
 
 * ncas
 MNF ncas pbias vdd vdd pmos w=2.2u l=10u stack=5 ; one tail current
@@ -47,5 +47,5 @@ MPCK2 pcas nbias psl vss nmos w=0.4u l=10u stack=7
 MPCL psl nbias vss vss nmos w=1u l=0.13u stack=32
 
 * decoupling
-CPREF pref vdd cmim w=36u l=36u ; 2 pF holds the DAC gate line when the comparator switches during a trial
+CPREF pref vdd cmim w=36u l=36u ; 2 pF on the DAC gate line against kickback from the code switches
 CIREF iref vss cmim w=26u l=26u ; 1 pF, the same for the reference diode

@@ -1,9 +1,15 @@
 * hubal_comparator: two-stage continuous-time comparator with power-down and output clamp
-.pins inp:in inn:in pd:in pref:in out:out vdd:io vss:io
+.pins inp:in inn:in pd:in iref:in out:out vdd:io vss:io
+
+* own bias line from the reference diode
+* Its gates once sat on pref and loaded the DAC's line differently with pd high and low, which moved Itune
+* by 3% between the search and use at ff 70 C. The own diode stays on in both modes.
+MCO pc iref vss vss nmos w=0.5u l=10u stack=20 ; one of the bias block's MRO stacks, 0.15 of iref
+MPC pc pc vdd vdd pmos w=1u l=10u copies=5 ; 5 DAC units, so 0.3 nA a unit
 
 * tail
 MSWT st pd vdd vdd pmos w=0.5u l=10u ; off with pd high. One device, as the inner node of a stack floats once it is off and stalls the transient
-MT ts pref st vdd pmos w=1u l=10u copies=20 ; 20 DAC units, 5.4 nA
+MT ts pc st vdd pmos w=1u l=10u copies=20 ; 20 units, 6 nA
 
 * input pair
 M1 x1 inp ts ts pmos w=4u l=4u ; gate tunnelling of about 20 fA per um2 on the ramp node limits the area, 16 um2 gives 0.8 mV sigma. Well on the tail, as a well at vdd tunnels ten times more
@@ -14,12 +20,12 @@ ML1 x1 x1 vss vss nmos w=0.15u l=10u copies=2 ; no stack, as the inner nodes of 
 ML2 x2 x1 vss vss nmos w=0.15u l=10u copies=2 ; matched to ML1
 
 * keep-alive
-MK1 x1 pref st vdd pmos w=1u l=10u ; one unit into each mirror side, so neither side turns fully off at a full decision
-MK2 x2 pref st vdd pmos w=1u l=10u ; matched to MK1, their mismatch adds 0.1 mV of offset
+MK1 x1 pc st vdd pmos w=1u l=10u ; one unit into each mirror side, so neither side turns fully off at a full decision
+MK2 x2 pc st vdd pmos w=1u l=10u ; matched to MK1, their mismatch adds 0.1 mV of offset
 
 * second stage
 MSWB sb pd vdd vdd pmos w=0.5u l=10u ; off with pd high, one device as MSWT
-MB y pref sb vdd pmos w=1u l=10u copies=8 ; 8 units, 2.2 nA. At ff 70 C MN already sinks about 1.1 nA with x2 at its floor and about 4 nA at balance, and 8 units sit between the two
+MB y pc sb vdd pmos w=1u l=10u copies=8 ; 8 units, 2.4 nA. At ff 70 C MN already sinks about 1.1 nA with x2 at its floor and about 4 nA at balance, and 8 units sit between the two
 MN y x2 vss vss nmos w=0.15u l=10u ; one device, as an off stack floats before each decision. W/L 0.015 is the smallest single device and still leaks about 1.1 nA at ff 70 C with x2 at its floor
 
 * output NOR with pd clamp

@@ -28,8 +28,8 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - blocks calibration_code
      - dV of 15 mV and Vth of 150 mV from one rhigh string (ratio 10.00 in the ``ladder`` bench at every
        corner), the replica inputs swapped and CR flipped at mid-window.
-     - ``calibration`` prints code_error_lsb at every corner. The hand runs at ff 1.08 V 70 C and
-       ss 1.32 V 0 C have not been made yet.
+     - ``calibration`` prints code_error_lsb at every corner. Hand runs (doc/crossings.md): 0 LSB at
+       ss 1.32 V 0 C, and 2 LSB at ff 1.08 V 70 C, where the step is smallest, which is open.
    * - R3
      - With 2qI per device and the kit's flicker the output noise is 75 to 97 uVrms, not 50.
      - blocks noise at fast_hot
@@ -77,9 +77,12 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
    * - R9
      - After pd falls the replica's mirror gates charge for 1 to 2 ms, so the first ramp runs 19% fast.
      - blocks calibration_code at fast_hot
-     - 16 clocks of warm-up after pd falls.
-     - ``calibration`` prints time_ms at every corner. The plot of the first trial's ramp at fast_hot
-       has not been made yet.
+     - 16 clocks of warm-up after pd falls. At slow_cold nbias itself was not up by the first trial
+       after the supply ramp, until the nbias loop's CC was tied to vdd (doc/failures, first trial of
+       the search at slow_cold).
+     - ``calibration`` prints time_ms and the code error at every corner, and saves the ramp. The
+       datasheet plots every trial's ramp at fast_hot from the full CI run; the first runs like the
+       later ones.
    * - R10
      - Tones read right after done show the 0.2 s start-up slew; the least damped loops are each
        section's own two-integrator loop.
@@ -158,8 +161,9 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - calibration error of a few percent
      - The replica's tails stay on pbias in both modes with no pass switch; only its sink line is
        switched. A filter tail copy moves by -0.1 to -1.0% between the modes at ff 70 C, against
-       +3.2% before (hand run). The comparator's own power-down still moves pref (listed below the
-       table).
+       +3.2% before (hand run). The comparator's gates moved pref in the same way and now sit on
+       their own diode, fed from the reference diode and on in both modes.
+       Itune then moves by under 0.02% between the modes (hand deck, doc/design.md).
      - ``calibration`` prints tail_search_pa and tail_done_pa.
    * - F7
      - The shared bias chain gives a common sigma(gm) of 3.37%, and one mismatch sample of the lower
@@ -172,8 +176,9 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - The comparator's tail is half the current its comment states, and its bench biases it at twice
        the IP's current.
      - hides comparator delay and offset
-     - Sizes and comments agree (20 DAC units, 5.4 nA); the bench biases it from hubal_bias and
-       hubal_dac at code 12 and prints offset and delay at the replica's ramp slope.
+     - Sizes and comments agree (20 units of its own 0.3 nA diode line, 6 nA); the bench biases it
+       from the reference diode of hubal_bias, as in the IP, and prints offset and delay at the
+       replica's ramp slope.
      - ``comparator`` at every corner and at the crossings (doc/crossings.md).
    * - F9
      - The logic's leakage is taken after a reset, not in its done state.

@@ -11,10 +11,10 @@ xo2 ra rb r pbias nbr ncas pcas vdd vss hubal_ota
 xo3 ra rb r pbias nbr ncas pcas vdd vss hubal_ota
 xo4 ra rb r pbias nbr ncas pcas vdd vss hubal_ota
 
-* CR 3.63 pF (0.912 of the first cut's 3.98 pF) puts the threshold near half an LSB above the best code,
-* as the search truncates. With the drawn fold the search landed at 16 against a best of 10 at typical and
-* at 18 against 14 at fast_hot, so CR is scaled between the two corners' ratios, 0.894 and 0.931.
-xcr ca cb cap_cmim w=49.2u l=49.2u
+* CR 3.70 pF puts the threshold near half an LSB above the best code, as the search truncates. At 3.63 pF
+* the search landed 2, 1, 1, 0 and 2 LSB below the best code at typical, slow_cold, fast_hot, ff 0 C and
+* ss 70 C, so CR was raised by 2%, about one LSB at each.
+xcr ca cb cap_cmim w=49.7u l=49.7u
 
 * estimated wire loads
 xwr r vss cparasitic c=50f

@@ -33,7 +33,7 @@ xfilt vinp vinn vcm vout h pbias nbias ncas pcas vdd vss hubal_filter
 * calibration path
 xlad pdb t1 t0 tth vdd vss hubal_ladder
 xrep r t0 t1 pbias nbias ncas pcas rstb rstn connb connn flpb flpn swpb swpn pdb pdn vdd vss hubal_replica
-xcmp tth r pdb pref cmpa vdd vss hubal_comparator
+xcmp tth r pdb iref cmpa vdd vss hubal_comparator
 xbcm cmp cmpa vdd vss sg13g2_buf_1
 
 * estimated wire loads on the long nets

@@ -89,6 +89,50 @@ def test_opened_bias_without_a_follower_fails(tmp_path):
         stability.opened_bias(netlist)
 
 
+def test_nbias_loads_put_every_sink_on_the_named_gate():
+    lines = stability.nbias_loads("nbcopy").splitlines()
+    assert len(lines) == stability.NBIAS_LOADS == 14
+    assert all(line.split()[5] == "nbcopy" and line.split()[4] == "pbias" for line in lines)
+    assert lines[0].startswith("xload0 ") and lines[-1].startswith("xload13 ")
+
+
+HELD_SEEDS = """.nodeset v(nbias)=0.3499
+.nodeset v(nbcopy)=0.3499
+.nodeset v(replica)=0.679
+.nodeset v(tp)=0.679
+.nodeset v(xload3.sl)=0.169"""
+
+
+def test_seeds_drop_only_the_copy_of_nbias():
+    lines = stability.seeds(HELD_SEEDS).splitlines()
+    assert len(lines) == 4 and not any("nbcopy" in line for line in lines)
+    assert ".nodeset v(xload3.sl)=0.169" in lines and ".nodeset v(nbias)=0.3499" in lines
+
+
+@pytest.mark.parametrize("node", ["nbias", "replica", "tp"])
+def test_seeds_without_a_loop_node_fail(node):
+    text = "\n".join(line for line in HELD_SEEDS.splitlines() if f"v({node})=" not in line)
+    with pytest.raises(deck.RunError):
+        stability.seeds(text)
+
+
+def test_check_loop_point_accepts_a_closed_loop():
+    found = stability.check_loop_point("follower_v = 3.29e-01\nloop_dc_v = 2.0e-07\n")
+    assert found == {"follower_v": 0.329, "loop_dc_v": 2e-7}
+
+
+@pytest.mark.parametrize("log", [
+    "follower_v = -5.02e-02\nloop_dc_v = 0\n",
+    "follower_v = 3.29e-01\nloop_dc_v = 2.0e-03\n",
+    "follower_v = 3.29e-01\nloop_dc_v = -2.0e-03\n",
+    "follower_v = 3.29e-01\n",
+    "follower_v = garbled\nloop_dc_v = 0\n",
+])
+def test_check_loop_point_refuses_a_false_or_missing_point(log):
+    with pytest.raises(deck.RunError):
+        stability.check_loop_point(log)
+
+
 def test_command_exits_1_with_the_reason(capsys):
     def failing():
         raise deck.RunError("no crossing")

@@ -38,28 +38,43 @@ The fold keeps its ratios at every crossing, and its operating-point check passe
 
 ## Ladder (ladder bench)
 
-| Corner | Step | Threshold | Ratio | Current on | Leakage off |
+| Corner | Step | Threshold | Ratio |
+|---|---|---|---|
+| ss_high_supply | 16.40 mV | 164.0 mV | 10.00 |
+| ff_low_supply | 13.26 mV | 132.6 mV | 10.00 |
+| ss_bcs_passives | 13.32 mV | 133.2 mV | 10.00 |
+| ff_wcs_passives | 16.35 mV | 163.5 mV | 10.00 |
+
+These are from the ladder with 2u/40u units. With the first 0.5u/10u units the ladder drew 0.38 to 0.61 uA when on and leaked up to 65.5 pA when off at ff 70 C, and the steps were within 1% of the figures above.
+
+## Comparator
+
+The comparator now takes its bias from its own diode on the reference (doc/design.md, Comparator). Every figure is from `signoff sim tools/crossings.toml comparator ladder --corner ss_high_supply,ff_low_supply,ss_bcs_passives,ff_wcs_passives -j 2` with the drawn DAC.
+
+| Corner | Offset | Hysteresis | Delay at the ramp's slope | Supply on | Supply after done |
 |---|---|---|---|---|---|
-| ss_high_supply | 16.50 mV | 165.0 mV | 10.00 | 0.38 uA | 1.3 pA |
-| ff_low_supply | 13.40 mV | 134.0 mV | 10.00 | 0.61 uA | 51.9 pA |
-| ss_bcs_passives | 13.46 mV | 134.6 mV | 10.00 | 0.51 uA | 0.09 pA |
-| ff_wcs_passives | 16.45 mV | 164.5 mV | 10.00 | 0.46 uA | 65.5 pA |
+| ss_high_supply | 0.04 mV | 1.13 mV | 20.4 us | 8.4 nA | 1.5 nA |
+| ff_low_supply | 1.10 mV | 1.68 mV | 7.6 us | 27 nA | 1.6 nA |
+| ss_bcs_passives | 0.03 mV | 1.08 mV | 20.0 us | 8.0 nA | 1.5 nA |
+| ff_wcs_passives | 1.18 mV | 1.61 mV | 3.7 us | 195 nA | 1.7 nA |
 
-## Comparator and switches
+The comparator first did not finish at either ss crossing, because its bench tightened abstol below the header's (doc/failures, comparator bench stalled by its own abstol). On pref, before its own bias line, it read a delay of -5.8 us at ff_low_supply, so it switched before its ramp crossed the threshold. With its own diode every delay is positive.
 
-| Corner | Comparator offset | Hysteresis | Supply on | Load on nbias while calibrating / after done |
-|---|---|---|---|---|
-| ss_high_supply | not measured | not measured | not measured | -5.5 / 0.0 pA |
-| ff_low_supply | 1.61 mV | 1.49 mV | 34 nA | 2236 / -14 pA |
-| ss_bcs_passives | not measured | not measured | not measured | -0.7 / 0.0 pA |
-| ff_wcs_passives | 1.08 mV | 1.40 mV | 189 nA | 2155 / -16 pA |
+## Replica switches
 
-Three cases fail or give no valid figure, and are listed in signoff/pending:
+At ff 70 C the replica's on sink switches (MNB1, MNB2) pass about 2.2 nA from their gates into nbias while calibrating, against a 2 nA pull-down on that line (switches bench, load on nbias while calibrating against after done: -5.5 / 0.0 pA at ss_high_supply, 2236 / -14 pA at ff_low_supply, -0.7 / 0.0 pA at ss_bcs_passives, 2155 / -16 pA at ff_wcs_passives). The sinks set only the fold current and the offset, and the calibration bench's tail copy moves by -0.38% between the search and use at fast_hot.
 
-- The comparator bench did not finish at either ss crossing: ngspice was still running after 30 minutes, where it takes seconds at slow_cold. Its cause has not been found yet.
-- At ff 70 C the replica's on sink switches (MNB1, MNB2) pass about 2.2 nA from their gates into nbias while calibrating, against a 2 nA pull-down on that line. The sinks set only the fold current and the offset, but the shift is larger than the line's own bias current.
-- The comparator bench read a delay of -5.8 us at ff_low_supply: the comparator switched before its ramp crossed the threshold, so that figure is not valid there.
+## Calibration
+
+The whole IP's search at the two crossings where the ladder's step is largest and smallest, with the drawn OTA and DAC, the ladder of 2u/40u units and CR at 3.70 pF (`signoff sim tools/crossings.toml calibration --corner ss_high_supply,ff_low_supply -j 2`):
+
+| Corner | Time | Code | Best code | Error | Low edge | High edge | Tail, search against use |
+|---|---|---|---|---|---|---|---|
+| ss_high_supply | 54.52 ms | 9 | 9 | 0 LSB | 8.15 Hz | 11.86 Hz | -0.02% |
+| ff_low_supply | 54.28 ms | 16 | 18 | 2 LSB | 7.76 Hz | 11.59 Hz | -0.26% |
+
+At ff, 1.08 V and 70 C the search lands two codes low, against one allowed, although both edges stay inside their limits. The cause is not found yet. The step is 13.3 mV there against 16.4 mV at fast_hot, where the search hits its best code, but the pair's compression differs by only about 0.5% between the two steps (0.25 LSB), and the comparator's offset of 1.1 mV on a 133 mV threshold is about 0.4 LSB. This is open and listed in signoff/pending.
 
 ## Not run
 
-The calibration search at ss_high_supply and ff_low_supply, the R2 hand runs at ff 1.08 V 70 C and ss 1.32 V 0 C, and the plot of the first trial's ramp at fast_hot (R9) were not run, so they stay listed in signoff/pending under crossing_hand_runs.
+The plot of the first trial's ramp at fast_hot (R9) is made from the calibration bench of the full CI run (the datasheet's plots), not from a hand run.

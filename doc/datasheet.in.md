@@ -21,7 +21,7 @@ Hubal is a self-tuning alpha-band bandpass filter for one channel of a multichan
 | iref | in | 10 nA sunk into the IP |
 | clk | in | 4.096 kHz; it may stop once done is high |
 | rst_n | in | asynchronous reset, active low; sets code 12 with done low |
-| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it |
+| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it; it may rise 1 ms after vdd and iref are up |
 | vout | out | filtered signal around vcm, drives 2 pF |
 | code[4:0] | out | tuning code |
 | done | out | calibration finished and code valid |
@@ -38,11 +38,11 @@ Hubal is a self-tuning alpha-band bandpass filter for one channel of a multichan
 
 ## Operation
 
-After the supply ramp, release rst_n and raise cal_en. The search takes 54.5 ms at every corner (16 warm-up clocks and five trials of 41 clocks), after which done rises, the code is held and the replica, comparator and ladder are powered down. The filter's capacitor nodes settle from the supply ramp in about 0.6 s, which runs at the same time as the search.
+After the supply ramp, release rst_n and raise cal_en. The search takes 54.3 to 54.5 ms (16 warm-up clocks and five trials of 41 clocks), after which done rises, the code is held and the replica, comparator and ladder are powered down. The comparator's own bias diode stays on, 1.5 nA. The filter's capacitor nodes settle from the supply ramp in about 0.6 s, which runs at the same time as the search.
 
-The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
+The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core, hand run before the comparator got its own bias line and CR became 3.70 pF). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
 
-The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 71.3 nA at typical (44.2 nA analog, 27.2 nA logic with the clock stopped), 41.0 nA at slow_cold and 1002 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
+The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 72.8 nA at typical (45.6 nA analog, 27.2 nA logic with the clock stopped), 42.0 nA at slow_cold and 1000 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
 
 ## Results
 
@@ -58,10 +58,14 @@ The whole IP is simulated in ngspice with the OTA and the DAC extracted from the
 
 ![Code and tuned tail current during a search at typical](plots/datasheet_calibration.png)
 
-The code trajectory shows each trial bit set and kept or cleared. The bench does not save the replica's ramp itself, so the plot shows the tail current of an OTA copy, which follows the code.
+The code trajectory shows each trial bit set and kept or cleared, and the tail current of an OTA copy, which follows the code.
+
+![Replica ramp in each trial at fast_hot](plots/datasheet_trials.png)
+
+In each trial the replica's output rises for 16 clocks, is flipped and falls for 16 more, and the trial bit is cleared when it has crossed the threshold by the last edge. The first trial runs like the later ones, so the replica is up after the 16 warm-up clocks.
 
 ![Layout of hubal_ota](plots/hubal_ota_layout.png)
 
 ![Layout of hubal_dac](plots/hubal_dac_layout.png)
 
-The plots are made by doc/plots/datasheet_plots.py from the noise and top benches of the same run, and by doc/plots/layout_png.py from the GDS files.
+The plots are made by doc/plots/datasheet_plots.py from the noise, top and calibration benches of the same run, and by doc/plots/layout_png.py from the GDS files.

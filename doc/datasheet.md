@@ -22,7 +22,7 @@ Hubal is a self-tuning alpha-band bandpass filter for one channel of a multichan
 | iref | in | 10 nA sunk into the IP |
 | clk | in | 4.096 kHz; it may stop once done is high |
 | rst_n | in | asynchronous reset, active low; sets code 12 with done low |
-| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it |
+| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it; it may rise 1 ms after vdd and iref are up |
 | vout | out | filtered signal around vcm, drives 2 pF |
 | code[4:0] | out | tuning code |
 | done | out | calibration finished and code valid |
@@ -39,38 +39,38 @@ Hubal is a self-tuning alpha-band bandpass filter for one channel of a multichan
 
 ## Operation
 
-After the supply ramp, release rst_n and raise cal_en. The search takes 54.5 ms at every corner (16 warm-up clocks and five trials of 41 clocks), after which done rises, the code is held and the replica, comparator and ladder are powered down. The filter's capacitor nodes settle from the supply ramp in about 0.6 s, which runs at the same time as the search.
+After the supply ramp, release rst_n and raise cal_en. The search takes 54.3 to 54.5 ms (16 warm-up clocks and five trials of 41 clocks), after which done rises, the code is held and the replica, comparator and ladder are powered down. The comparator's own bias diode stays on, 1.5 nA. The filter's capacitor nodes settle from the supply ramp in about 0.6 s, which runs at the same time as the search.
 
-The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
+The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core, hand run before the comparator got its own bias line and CR became 3.70 pF). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
 
-The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 71.3 nA at typical (44.2 nA analog, 27.2 nA logic with the clock stopped), 41.0 nA at slow_cold and 1002 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
+The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 72.8 nA at typical (45.6 nA analog, 27.2 nA logic with the clock stopped), 42.0 nA at slow_cold and 1000 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
 
 ## Results
 
 The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim, and its leakage comes from the routed netlist of the OpenROAD flow in kit cells, held in its done state. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
 
-The figures below are from the full CI run (.ci/run on a clean clone) of commit e985b99. Each is the worst of the corners or samples that its row names.
+The figures below are from the full CI run of commit 9cb1baa (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN for hubal with every failure in signoff/pending, SIGNOFF PASS for hubal_core). Each is the worst of the corners or samples that its row names.
 
 | Row | Limit | Unit | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Lower edge (highpass -3 dB) after calibration | 7.2 to 8.8 | Hz | 9.045 | slow_cold | extracted core | missed |
-| Upper edge (lowpass -3 dB) after calibration | 10.8 to 13.2 | Hz | 13.14 | slow_cold | extracted core | met |
-| Lower edge at the nominal code, before calibration | printed only | Hz | 8.396 | slow_cold | extracted core | printed |
-| Upper edge at the nominal code, before calibration | printed only | Hz | 12.22 | typical | extracted core | printed |
-| Distance of the calibrated code from the code that best sets the edges | at most 1 | LSB | 6 | slow_cold | extracted core | missed |
+| Lower edge (highpass -3 dB) after calibration | 7.2 to 8.8 | Hz | 8.068 | slow_cold | extracted core | met |
+| Upper edge (lowpass -3 dB) after calibration | 10.8 to 13.2 | Hz | 11.65 | typical | extracted core | met |
+| Lower edge at the nominal code, before calibration | printed only | Hz | 8.39 | slow_cold | extracted core | printed |
+| Upper edge at the nominal code, before calibration | printed only | Hz | 12.19 | slow_cold | extracted core | printed |
+| Distance of the calibrated code from the code that best sets the edges | at most 1 | LSB | 1 | typical | extracted core | met |
 | Time from calibrate-enable to done | at most 60 | ms | 54.52 | typical | extracted core | met |
-| Lower edge against the typical lower edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -4.239 | typical sample 14 | extracted core | met |
-| Upper edge against the typical upper edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -6.299 | typical sample 13 | extracted core | met |
-| 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 26.96 | typical | extracted core | met |
-| 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 24.07 | slow_cold | extracted core | met |
-| Supply current after calibration | at most 100 | nA | 71.34 | typical | extracted core | met |
-| Supply current after calibration, stretch | at most 50 | nA | 71.34 | typical | extracted core | missed (stretch) |
-| Output noise 0.5 to 50 Hz over the passband peak gain | at most 100 | uVrms | 96.66 | fast_hot | extracted core | met |
-| Output noise 0.5 to 50 Hz over the passband peak gain, stretch | at most 60 | uVrms | 96.66 | fast_hot | extracted core | missed (stretch) |
-| THD, 20 mVpp differential at 10 Hz, calibrated code held | at most -40 | dB | -53.72 | slow_cold | extracted core | met |
-| Phase margin of the least damped OTA feedback loop with its real load | at least 60 | deg | not measured | | extracted core | open, in signoff/pending |
+| Lower edge against the typical lower edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -4.145 | typical sample 14 | extracted core | met |
+| Upper edge against the typical upper edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -6.268 | typical sample 13 | extracted core | met |
+| 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 26.65 | typical | extracted core | met |
+| 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 26.07 | fast_hot | extracted core | met |
+| Supply current after calibration | at most 100 | nA | 72.79 | typical | extracted core | met |
+| Supply current after calibration, stretch | at most 50 | nA | 72.79 | typical | extracted core | missed (stretch) |
+| Output noise 0.5 to 50 Hz over the passband peak gain | at most 100 | uVrms | 96.79 | fast_hot | extracted core | met |
+| Output noise 0.5 to 50 Hz over the passband peak gain, stretch | at most 60 | uVrms | 96.79 | fast_hot | extracted core | missed (stretch) |
+| THD, 20 mVpp differential at 10 Hz, calibrated code held | at most -40 | dB | -55.04 | fast_hot | extracted core | met |
+| Phase margin of the least damped OTA feedback loop with its real load | at least 60 | deg | 60.28 | fast_hot | extracted core | met |
 | Off-switch leakage into the DAC output at 70 C | at most 0.1 | LSB | 0.02512 | fast_hot temp=70 | extracted core | met |
-| Model centre frequency (geometric mean of the edges) against the transistors | -3 to 3 | % | 0.076 | slow_cold | model | met |
+| Model centre frequency (geometric mean of the edges) against the transistors | -3 to 3 | % | 0.192 | fast_hot | model | met |
 | Failed checks of the self-checking bench around the model | at most 0 |  | 0 | typical | RTL in Icarus | met |
 | Checked searches, one for each target code at least | at least 32 |  | 42 | typical | RTL in Icarus | met |
 | Outputs unknown after reset | at most 0 |  | 0 | typical | RTL in Icarus | met |
@@ -79,12 +79,12 @@ The figures below are from the full CI run (.ci/run on a clean clone) of commit 
 | Hold slack at the slow corner, 5% derate | at least 0 | ns | 0.246 | typical | routed netlist | met |
 | Setup slack at the fast corner, 5% derate | at least 0 | ns | 1.953e+05 | typical | routed netlist | met |
 | Hold slack at the fast corner, 5% derate | at least 0 | ns | 0.0752 | typical | routed netlist | met |
-| Lower edge after calibration, ss, wcs capacitors, 70 C | 7.2 to 8.8 | Hz | 7.86 | slow_cold temp=70 | extracted core | met |
-| Upper edge after calibration, ss, wcs capacitors, 70 C | 10.8 to 13.2 | Hz | 11.41 | slow_cold temp=70 | extracted core | met |
-| Calibrated code against the best code, ss, wcs capacitors, 70 C | at most 1 | LSB | 2 | slow_cold temp=70 | extracted core | missed |
+| Lower edge after calibration, ss, wcs capacitors, 70 C | 7.2 to 8.8 | Hz | 7.967 | slow_cold temp=70 | extracted core | met |
+| Upper edge after calibration, ss, wcs capacitors, 70 C | 10.8 to 13.2 | Hz | 11.56 | slow_cold temp=70 | extracted core | met |
+| Calibrated code against the best code, ss, wcs capacitors, 70 C | at most 1 | LSB | 1 | slow_cold temp=70 | extracted core | met |
 | Calibration time, ss, wcs capacitors, 70 C | at most 60 | ms | 54.52 | slow_cold temp=70 | extracted core | met |
-| Lower edge after calibration, ff, bcs capacitors, 0 C | 7.2 to 8.8 | Hz | 8.021 | fast_hot temp=0 | extracted core | met |
-| Upper edge after calibration, ff, bcs capacitors, 0 C | 10.8 to 13.2 | Hz | 11.87 | fast_hot temp=0 | extracted core | met |
+| Lower edge after calibration, ff, bcs capacitors, 0 C | 7.2 to 8.8 | Hz | 8.028 | fast_hot temp=0 | extracted core | met |
+| Upper edge after calibration, ff, bcs capacitors, 0 C | 10.8 to 13.2 | Hz | 11.88 | fast_hot temp=0 | extracted core | met |
 | Calibrated code against the best code, ff, bcs capacitors, 0 C | at most 1 | LSB | 0 | fast_hot temp=0 | extracted core | met |
 | Calibration time, ff, bcs capacitors, 0 C | at most 60 | ms | 54.52 | fast_hot temp=0 | extracted core | met |
 
@@ -96,10 +96,14 @@ The figures below are from the full CI run (.ci/run on a clean clone) of commit 
 
 ![Code and tuned tail current during a search at typical](plots/datasheet_calibration.png)
 
-The code trajectory shows each trial bit set and kept or cleared. The bench does not save the replica's ramp itself, so the plot shows the tail current of an OTA copy, which follows the code.
+The code trajectory shows each trial bit set and kept or cleared, and the tail current of an OTA copy, which follows the code.
+
+![Replica ramp in each trial at fast_hot](plots/datasheet_trials.png)
+
+In each trial the replica's output rises for 16 clocks, is flipped and falls for 16 more, and the trial bit is cleared when it has crossed the threshold by the last edge. The first trial runs like the later ones, so the replica is up after the 16 warm-up clocks.
 
 ![Layout of hubal_ota](plots/hubal_ota_layout.png)
 
 ![Layout of hubal_dac](plots/hubal_dac_layout.png)
 
-The plots are made by doc/plots/datasheet_plots.py from the noise and top benches of the same run, and by doc/plots/layout_png.py from the GDS files.
+The plots are made by doc/plots/datasheet_plots.py from the noise, top and calibration benches of the same run, and by doc/plots/layout_png.py from the GDS files.

@@ -105,39 +105,44 @@ The highpass is the four-OTA loop of the plan, with G3 inverting. The lowpass is
 
 ## Calibration
 
-The replica's four OTAs integrate a 15 mV step from the ladder onto CR (3.98 pF). A trial resets CR, ramps for 16 clocks, swaps the replica inputs and disconnects CR for 4 clocks while the OTAs settle, reconnects CR flipped and ramps for 16 more. The flip cancels the replica's offset and any constant leakage on the ramp node to first order. The comparator then says whether the ramp passed Vth = 150 mV, and a pass clears the trial bit. Five trials after 16 clocks of warm-up take 221 clocks, 54 ms.
+The replica's four OTAs integrate a 15 mV step from the ladder onto CR (3.70 pF). A trial resets CR, ramps for 16 clocks, swaps the replica inputs and disconnects CR for 4 clocks while the OTAs settle, reconnects CR flipped and ramps for 16 more. The flip cancels the replica's offset and any constant leakage on the ramp node to first order. The comparator then says whether the ramp passed Vth = 150 mV, and a pass clears the trial bit. Five trials after 16 clocks of warm-up take 221 clocks, 54 ms. The ladder's 80 rhigh units are 2u/40u each. At 0.5u/10u the step's mismatch was 3.1% (0.47 mV sigma at typical), which the model sweeps found to be the largest error of the search, about 1.5 LSB; at 2u/40u the sweep gives 0.101 mV sigma (0.7%) and 0.32 LSB of the search. With the larger units the search ended at the same code at all five points of the table below.
 
-The search at each corner, with the drawn OTA and DAC extracted and CR at 3.63 pF (`signoff sim signoff/hubal.toml calibration --corner CORNER --at temp=T`):
+The search at each corner, with the drawn OTA and DAC extracted and CR at 3.70 pF (`signoff sim signoff/hubal.toml calibration --corner CORNER`, which also runs the rows at the crossings of temperature):
 
-| Corner | Time | Code | Best code | Low edge | High edge |
-|---|---|---|---|---|---|
-| typical, 27 C | 54.52 ms | 9 | 10 | 7.89 Hz | 11.51 Hz |
-| fast_hot, 70 C | 54.52 ms | 14 | 14 | 8.00 Hz | 11.93 Hz |
-| slow_cold, 0 C | 54.52 ms | 16 | about 10 | 9.05 Hz | 13.14 Hz |
+| Corner | Time | Code | Best code | Low edge | High edge | Tail, search against use |
+|---|---|---|---|---|---|---|
+| typical, 27 C | 54.52 ms | 10 | 11 | 7.99 Hz | 11.65 Hz | -0.12% |
+| slow_cold, 0 C | 54.52 ms | 10 | 10 | 8.07 Hz | 11.72 Hz | +0.05% |
+| fast_hot, 70 C | 54.52 ms | 16 | 16 | 7.95 Hz | 11.87 Hz | -0.38% |
+| ss, wcs, 70 C | 54.52 ms | 25 | 26 | 7.97 Hz | 11.56 Hz | -0.02% |
+| ff, bcs, 0 C | 54.52 ms | 5 | 5 | 8.03 Hz | 11.89 Hz | -0.46% |
 
-CR was rescaled from 3.98 pF once the fold and the bias chain had changed (doc/failures, search error with the drawn fold). At slow_cold the search keeps the MSB and clears every later bit, which is open. The slow_cold edges come from the sweep of the same bench before CR was rescaled, which does not change the filter.
+CR was first rescaled from 3.98 pF once the fold and the bias chain had changed (doc/failures, search error with the drawn fold). At slow_cold the search then kept the MSB and cleared every later bit, because nbias came up only 7 ms after the supply ramp and the replica had not recovered by the first trial (doc/failures, first trial of the search at slow_cold). The nbias loop's CC now goes to vdd, and the comparator has its own bias line (Comparator, below). With CR at 3.63 pF the search then landed 2, 1, 1, 0 and 2 LSB below the best code in the order of the table, so CR was raised by 2%.
 
-The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its bias is cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
+The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its stages are cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
 
 ### Comparator
 
 | Device | Size | Current | Why |
 |---|---|---|---|
-| tail MT | 20 DAC units, 1u/10u each | 5.4 nA | from pref, each copy its own instance |
-| pair M1, M2 | 4u/4u PMOS, well on the tail | 2.7 nA each | small gate on the ramp node |
-| mirror ML1, ML2 | 2 x 0.15u/10u NMOS a side | 3 nA | no series stack |
-| keep-alive MK1, MK2 | one DAC unit a side | 0.27 nA | neither mirror side turns fully off |
-| second stage MB, MN | 8 DAC units, 0.15u/10u NMOS | 2.2 nA | above MN's leakage at ff 70 C, which is about 1.1 nA with x2 at its floor |
+| bias MCO, MPC | one MRO stack on iref into 5 DAC units as a diode | 1.5 nA | own gate line, on in both modes |
+| tail MT | 20 units, 1u/10u each | 6 nA | each copy its own instance |
+| pair M1, M2 | 4u/4u PMOS, well on the tail | 3 nA each | small gate on the ramp node |
+| mirror ML1, ML2 | 2 x 0.15u/10u NMOS a side | 3.3 nA | no series stack |
+| keep-alive MK1, MK2 | one unit a side | 0.3 nA | neither mirror side turns fully off |
+| second stage MB, MN | 8 units, 0.15u/10u NMOS | 2.4 nA | above MN's leakage at ff 70 C, which is about 1.1 nA with x2 at its floor |
 
 The comparator has no series stack. The inner nodes of a stack float once it turns off, and at a decision ngspice could not follow them (doc/failures, comparator decisions stalled the transient). The mirror's small area costs offset, which the comparator bench prints with the delay at the replica's ramp slope (150 mV in 16 clock periods). With four units in MB the second stage sat at MN's leakage floor at ff 70 C and the search ended at code 0 (doc/failures, comparator second stage at its leakage floor).
 
 | Corner | Offset | Delay | Supply on | Command |
 |---|---|---|---|---|
-| typical | -0.009 mV | 21.3 us | 7.2 nA | `signoff sim signoff/hubal.toml comparator --corner typical` |
-| slow_cold | 0.045 mV | 21.7 us | 5.8 nA | `signoff sim signoff/hubal.toml comparator --corner slow_cold` |
-| fast_hot | -0.38 mV | 40.3 us | 115 nA | `signoff sim signoff/hubal.toml comparator --corner fast_hot` |
+| typical | -0.013 mV | 20.1 us | 9.2 nA | `signoff sim signoff/hubal.toml comparator --corner typical` |
+| slow_cold | 0.032 mV | 20.0 us | 8.0 nA | `signoff sim signoff/hubal.toml comparator --corner slow_cold` |
+| fast_hot | 1.18 mV | 3.7 us | 195 nA | `signoff sim signoff/hubal.toml comparator --corner fast_hot` |
 
-At fast_hot y does not reach the rail, so the output NOR draws most of the 115 nA while the comparator is on.
+At fast_hot y does not reach the rail, so the output NOR draws most of the 195 nA while the comparator is on. With pd high the comparator draws the 1.5 nA of its own diode.
+
+The comparator's gates once sat on pref, the DAC's gate line. With pd high their sources floated, their gate current changed and Itune moved by 3% at ff 70 C between the search and use (doc/failures, comparator load on pref changes with pd). Its bias now comes from its own diode, fed by one more stack on the reference diode, which is on in both modes. In a hand deck of the bias block, DAC and comparator at code 12, Itune moves by 0.02% at typical, 0.007% at fast_hot and 0.004% at slow_cold between the two modes, against 0.68%, 3.0% and 0.10% before.
 
 ## Drawn core
 
@@ -255,15 +260,14 @@ The model's noise is 4% low at every corner. It takes each OTA's input noise as 
 
 The planted fault damping_bias_crossed crosses the nbias and ncas pins of one OTA of the lowpass's damping pair G7. The ota bench never sees the filter netlist, so the model keeps its figures while the transistors' lowpass loses damping. With the patch applied to a copy, `signoff sim signoff/hubal.toml model` gave a centre error of -7.80% at typical, -15.27% at fast_hot and -2.84% at slow_cold (extracted core). A first choice, the same slip on one OTA of the output pair G6, moved the error only to -0.77% at fast_hot, and at slow_cold the filter's held operating point was not found; the same slip on G5, and the tail and cascode lines crossed on G6, also lost the operating point at slow_cold.
 
-The long sweeps of 1000 channels before and after the search are not built yet.
+`make sweep` draws 1000 channels at each corner from mismatch samples of the block benches and runs each one before and after a model of the search. Its figures and the way each block is drawn are in Model sweeps.
 
 ## Known weaknesses
 
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
-- The search's error moves with temperature by more than CR can absorb (3 LSB at ss, wcs, 70 C and 4 LSB at ff, bcs, 0 C with the first CR), and at slow_cold the search ends at code 16 (doc/failures, search error with the drawn fold).
-- The comparator's pref devices load pref differently while it is on and after done, so the DAC's current moves by 1.2 to 1.5% at typical and 6.3% at fast_hot between the search and use (doc/failures, comparator load on pref changes with pd).
-- At ff 70 C the replica's on sink switches pass about 2.2 nA into nbias while calibrating (doc/crossings.md).
-- The comparator bench does not finish at ss 1.32 V 0 C and at ss with bcs passives.
-- The nbias loop's stability deck has no operating point at slow_cold with the drawn OTAs (doc/failures, operating point of the nbias loop deck at ss).
+- At ff 70 C the replica's on sink switches pass about 2.2 nA into nbias while calibrating (doc/crossings.md), and the filter's tail moves by -0.38% between the search and use at fast_hot.
+- At ff, 1.08 V and 70 C the search lands 2 LSB below its best code, with both edges inside their limits (doc/crossings.md). The cause is not found yet.
+- The planted damping fault has no operating point at slow_cold, so signoff can't show it caught there (doc/failures, operating point of the damping fault at ss).
+- The full CI run takes about 40 minutes on 8 cores against the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 12 minutes each, and no faster deck gave the same results (doc/failures, faster search transient stopped at the replica power-up).
 - Noise at fast_hot (96.7 uVrms) and the highpass loop's margin there (60.3 deg) are within 4% and 0.5% of their limits.
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, and its mirror has no stack, so its offset is larger than planned.
