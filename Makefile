@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := signoff/hubal.toml signoff/hubal_core.toml
 LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all netlist schematics rtl flow layout test check signoff sweep clean
+.PHONY: all netlist schematics rtl flow layout prerequisites test check signoff sweep clean
 
 all: netlist rtl flow layout
 
@@ -43,8 +43,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
+# The four builds are independent, so they run side by side; each one's output is printed when it ends.
+prerequisites:
+	@$(MAKE) --no-print-directory -j4 --output-sync=target netlist rtl flow layout
+
 # every configuration runs, and a failed one fails the target at the end
-signoff: netlist rtl flow layout
+signoff: prerequisites
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlist rtl layout

@@ -39,6 +39,20 @@ The variants that ran kept the outputs and the tail copy current within 0.04 % o
 
 Two clock changes were then run for the whole 64 ms. Clock edges of 5 us with a 5 us low phase together with `chgtol=1e-15` stopped with "timestep too small" at node iref at 2.570 ms, at typical and at slow_cold. A clock of one 10 us rise and one 10 us fall a period (three breakpoints instead of four) stopped the same way at slow_cold at 2.821 ms, also with 10 pF in place of the 1 pF on iref, and ran through its first 6 ms at fast_hot. At typical it ran the whole 64 ms in 428 s (30621 iterations), but the logic saw only about 55 % of the clock edges: the replica powered up one period late, the trials started 18.3 ms apart instead of 10.0 ms, and the search ended at code 4 with the replica still powered at 64 ms. Why the input bridge lost those narrow pulses was not looked into.
 
+## A clock with no step restarts
+
+A later trial kept the logic's clock edges where they were and took the breakpoints out of them: a 4.096 kHz sine of 0 to vdd, phased so that its mid crossings fall at the old edges' midpoints, in series with a 1 uV triangle whose corners fall on those crossings, so that a time point lands on each crossing and the corners are 122 us apart (the step after a breakpoint is a tenth of the gap to the next one, here above the 10 us maximum). The clock's bridge got equal thresholds at vdd/2, since a bridge with a hysteresis band hands the logic an unknown state on a slow edge, and Icarus counts both 0 to x and x to 1 as rising edges: with the band kept, a first trial of a triangle clock ran the search at twice the clock rate and ended at code 31 after 27.2 ms. Each run below is the CI run's own search deck of commit ec79d3a at that point with only the clock changed, by hand with `ngspice -b`, on a shared machine.
+
+| Point | Committed deck (CI run of ec79d3a) | Sine clock |
+|---|---|---|
+| typical | code 10, 54.521 ms | code 10, 54.528 ms, 41889 iterations, 443 s CPU (the committed deck was not counted again here; at the earlier circuit of the table above it took 52549) |
+| fast_hot | code 16, 54.277 ms | code 16, 54.522 ms, 39603 iterations |
+| fast_hot at 0 C | code 5, 54.521 ms | code 5, 54.525 ms, 41113 iterations |
+| slow_cold | code 10, 54.521 ms | "timestep too small" at 2.571 ms, node iref |
+| slow_cold at 70 C | code 25, 54.521 ms | "timestep too small" at 2.571 ms |
+
+The sine clock saves about 20 % of the Newton iterations, but at ss the replica's power-up failed as before. With the old pulse clock kept for the first eight periods (to 3.05 ms) and the sine after it, both ss points passed the power-up and stopped with "timestep too small" at node iref at 12.34 ms instead. At fast_hot the sine clock's search ended one clock period later than the committed deck's, which was not looked into. calibrate.inc keeps the pulse clock.
+
 ## Cause
 
 When the replica powers up (2.57 ms in the committed deck), the iref node needs steps near 1e-16 s, right at ngspice's smallest step for a 10 us maximum step. The committed deck passes there at the three corners and two crossings of CI, but any change to the step history before that moment (other clock edges, a looser truncation tolerance) can send it below the smallest step. The digital clock fails for another reason: its events run ahead of the analog time, and when a step is rejected and backed up, the co-simulated logic is asked to go back in time, which Icarus cannot do.
