@@ -8,6 +8,8 @@ import deck  # noqa: E402
 import measure  # noqa: E402
 
 CAL_EN_S = 2e-3
+# the logic's inputs from their bridges in calibrate.inc
+LOGIC_INPUTS = ["clk", "cmpd", "rst_n", "cal_en"]
 
 SEARCH = """
 .include {root}/benches/common/calibrate.inc
@@ -25,6 +27,7 @@ vtail vdd tcopy 0.35
 .control
 save c0 c1 c2 c3 c4 done pd vdd i(vtail) xtop.r xtop.tth
 tran 10u 64m 0 10u
+eprvcd clk cmpd rst_n cal_en > logic.vcd
 wrdata search_tail.txt i(vtail) v(c0) v(c1) v(c2) v(c3) v(c4) v(pd) v(vdd) v(xtop.r) v(xtop.tth)
 meas tran t_done when v(done)=0.6 rise=1
 let time_ms = (t_done - {cal_en}) * 1e3
@@ -119,6 +122,12 @@ def search(env, folder):
     body = SEARCH.format(root=deck.ROOT, cal_en=CAL_EN_S)
     log = deck.run("search", deck.compose("hubal_top calibration search", body, env, stdcells=True), folder)
     found = deck.values(log, "time_ms", "code_cal", "pd_end")
+    # An unknown input is a false state of the logic: Icarus takes 0 to x and x to 1 as two rising edges.
+    unknown = {name: times for name, times in measure.vcd_unknowns(Path(folder) / "logic.vcd", LOGIC_INPUTS).items()
+               if times}
+    if unknown:
+        raise deck.RunError("the logic saw an unknown input: " + ", ".join(
+            f"{name} at {times[0] * 1e3:.4f} ms ({len(times)} in all)" for name, times in unknown.items()))
     code_cal = round(found["code_cal"])
     if abs(found["code_cal"] - code_cal) > 0.05 or not 0 <= code_cal <= 31:
         raise deck.RunError(f"code outputs do not settle to a code ({found['code_cal']})")

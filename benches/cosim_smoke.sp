@@ -8,7 +8,9 @@ vrstn rstn_a 0 pwl(0 {vdd} 20u {vdd} 21u 0 50u 0 51u {vdd})
 ven en_a 0 pwl(0 0 300u 0 301u {vdd})
 
 * analog to logic
-.model to_logic adc_bridge(in_low={0.5*vdd-0.05} in_high={0.5*vdd+0.05} rise_delay=1n fall_delay=1n)
+* One threshold at half the supply: a bridge with a band between in_low and in_high gives x inside it,
+* and the logic takes 0 to x and x to 1 as two edges.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)
 aclk [clk_in rstn_a en_a cmp_a] [clk rst_n cal_en cmp] to_logic
 
 * logic

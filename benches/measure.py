@@ -127,3 +127,49 @@ def best_code(edges, low_target=8.0, high_target=12.0):
         return max(abs(low / low_target - 1), abs(high / high_target - 1))
 
     return min(sorted(edges), key=error)
+
+
+def vcd_unknowns(path, names):
+    """Times in seconds at which each named one-bit signal of a VCD file (ngspice's eprvcd) held x or z.
+
+    Every named signal must be declared, and every line after the header must be a time or a value.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    scale, ids, body = None, {}, None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words[:1] == ["$timescale"]:
+            units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+            text = "".join(words[1:-1])
+            digits = text.rstrip("munpfs")
+            if words[-1] != "$end" or digits not in ("1", "10", "100") or text[len(digits):] not in units:
+                raise MeasureError(f"{path}: unreadable timescale '{line.strip()}'")
+            scale = int(digits) * units[text[len(digits):]]
+        elif words[:1] == ["$var"]:
+            if len(words) != 6 or words[2] != "1" or words[-1] != "$end":
+                raise MeasureError(f"{path}: unreadable variable '{line.strip()}'")
+            ids[words[3]] = words[4]
+        elif words[:1] == ["$enddefinitions"]:
+            body = lines[number + 1:]
+            break
+    if scale is None or body is None:
+        raise MeasureError(f"{path}: no VCD header")
+    missing = [name for name in names if name not in ids.values()]
+    if missing:
+        raise MeasureError(f"{path}: no signal {', '.join(missing)}")
+    found, time = {name: [] for name in names}, 0.0
+    for line in body:
+        text = line.strip()
+        if not text or text in ("$dumpvars", "$end"):
+            continue
+        if text.startswith("#") and text[1:].isdigit():
+            time = int(text[1:]) * scale
+        elif text[0] in "01xXzZ" and text[1:] in ids:
+            if text[0] in "xXzZ" and ids[text[1:]] in found:
+                found[ids[text[1:]]].append(time)
+        else:
+            raise MeasureError(f"{path}: unreadable line '{text}'")
+    return found

@@ -163,3 +163,57 @@ def test_section_edges_from_a_file(tmp_path):
     np.savetxt(path, np.column_stack([frequency, lowpass, frequency, highpass]))
     with pytest.raises(measure.MeasureError):
         measure.section_edges(path)
+
+
+VCD = """$date December 24, 2026 $end
+$version ngspice 45 $end
+$timescale 1 ns $end
+$var wire 1 ! clk $end
+$var wire 1 " cmpd $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#1100701
+1!
+#16237218
+x!
+#16237288
+1!
+#20000000
+z"
+#20000100
+0"
+"""
+
+
+def test_vcd_unknowns_at_their_times(tmp_path):
+    path = tmp_path / "logic.vcd"
+    path.write_text(VCD)
+    found = measure.vcd_unknowns(path, ["clk", "cmpd"])
+    assert found["clk"] == [pytest.approx(16.237218e-3)]
+    assert found["cmpd"] == [pytest.approx(20e-3)]
+
+
+def test_vcd_clean_signal_has_no_unknowns(tmp_path):
+    path = tmp_path / "logic.vcd"
+    path.write_text(VCD.replace("x!", "0!"))
+    assert measure.vcd_unknowns(path, ["clk"]) == {"clk": []}
+
+
+def test_vcd_missing_garbled_or_without_signal_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.vcd_unknowns(tmp_path / "none.vcd", ["clk"])
+    garbled = tmp_path / "garbled.vcd"
+    garbled.write_text(VCD.replace("#20000000", "#2e7"))
+    with pytest.raises(measure.MeasureError):
+        measure.vcd_unknowns(garbled, ["clk"])
+    headless = tmp_path / "headless.vcd"
+    headless.write_text(VCD.replace("$enddefinitions $end\n", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.vcd_unknowns(headless, ["clk"])
+    path = tmp_path / "logic.vcd"
+    path.write_text(VCD)
+    with pytest.raises(measure.MeasureError):
+        measure.vcd_unknowns(path, ["rst_n"])

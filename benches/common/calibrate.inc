@@ -30,7 +30,9 @@ xtop vinp vinn vcm vout iref c0 c1 c2 c3 c4 pd rst conn flp swp cmp vdd 0 hubal_
 cload vout 0 2p
 
 * calibration logic in Icarus
-.model to_logic adc_bridge(in_low={0.5*vdd-0.05} in_high={0.5*vdd+0.05} rise_delay=1n fall_delay=1n)
+* One threshold at half the supply: a bridge with a band between in_low and in_high gives x inside it,
+* and the logic takes 0 to x and x to 1 as two edges.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)
 aclk [clk_pin rstn_pin en_pin cmp] [clk rst_n cal_en cmpd] to_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hubal_cal.vvp"]
 acal [cmpd cal_en rst_n clk] [swpd flpd connd rstd pdd doned code4 code3 code2 code1 code0] cal_logic

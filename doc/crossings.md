@@ -73,7 +73,7 @@ The whole IP's search at the two crossings where the ladder's step is largest an
 | ss_high_supply | 54.52 ms | 9 | 9 | 0 LSB | 8.15 Hz | 11.86 Hz | -0.02% |
 | ff_low_supply | 54.28 ms | 16 | 18 | 2 LSB | 7.76 Hz | 11.59 Hz | -0.26% |
 
-At ff, 1.08 V and 70 C the search lands two codes low, against one allowed, although both edges stay inside their limits. The cause is not found yet. The step is 13.3 mV there against 16.4 mV at fast_hot, where the search hits its best code, but the pair's compression differs by only about 0.5% between the two steps (0.25 LSB), and the comparator's offset of 1.1 mV on a 133 mV threshold is about 0.4 LSB. This is open and listed in signoff/pending.
+At ff, 1.08 V and 70 C the search lands two codes low, against one allowed, although both edges stay inside their limits. The cause is not found yet. The step is 13.3 mV there against 16.4 mV at fast_hot, where the search hits its best code, but the pair's compression differs by only about 0.5% between the two steps (0.25 LSB), and the comparator's offset of 1.1 mV on a 133 mV threshold is about 0.4 LSB. The early end at 54.28 ms came from an unknown state on the logic's clock in the search deck, which counted one clock twice (doc/failures, an unknown clock state in the search deck); with that mended, a hand run of the same point still ends at code 16, at 54.521 ms. This is open and listed in signoff/pending.
 
 ## Not run
 

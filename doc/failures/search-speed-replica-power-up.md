@@ -41,17 +41,18 @@ Two clock changes were then run for the whole 64 ms. Clock edges of 5 us with a 
 
 ## A clock with no step restarts
 
-A later trial kept the logic's clock edges where they were and took the breakpoints out of them: a 4.096 kHz sine of 0 to vdd, phased so that its mid crossings fall at the old edges' midpoints, in series with a 1 uV triangle whose corners fall on those crossings, so that a time point lands on each crossing and the corners are 122 us apart (the step after a breakpoint is a tenth of the gap to the next one, here above the 10 us maximum). The clock's bridge got equal thresholds at vdd/2, since a bridge with a hysteresis band hands the logic an unknown state on a slow edge, and Icarus counts both 0 to x and x to 1 as rising edges: with the band kept, a first trial of a triangle clock ran the search at twice the clock rate and ended at code 31 after 27.2 ms. Each run below is the CI run's own search deck of commit ec79d3a at that point with only the clock changed, by hand with `ngspice -b`, on a shared machine.
+A later trial kept the logic's clock edges where they were and took the step restarts out of them: a 4.096 kHz sine of 0 to vdd, phased so that its mid crossings fall at the midpoints of the old 1 us edges, in series with a 1 mV triangle (a repeating PWL) whose corners fall on those crossings, so that a time point lands on each crossing while the corners stay 122 us apart (the step after a breakpoint is a tenth of the gap to the next one, here above the 10 us maximum). The clock's bridge got equal thresholds at vdd/2, since a bridge with a hysteresis band hands the logic an unknown state on a slow edge, and Icarus counts both 0 to x and x to 1 as rising edges: with the band kept, a triangle clock ran the search at twice the clock rate and ended at code 31 after 27.2 ms. A first triangle made by a PULSE source with no flat top set no breakpoints after its first period (checked with a deck of the clock alone), so its edges reached the logic up to 6 us late; the PWL form puts them within a nanosecond of the old ones.
 
-| Point | Committed deck (CI run of ec79d3a) | Sine clock |
+Each run below is the CI run's own search deck of commit ec79d3a at that point, with only the clock changed, run by hand with `ngspice -b` on a shared machine.
+
+| Point | Committed deck | Sine clock with PWL marks |
 |---|---|---|
-| typical | code 10, 54.521 ms | code 10, 54.528 ms, 41889 iterations, 443 s CPU (the committed deck was not counted again here; at the earlier circuit of the table above it took 52549) |
-| fast_hot | code 16, 54.277 ms | code 16, 54.522 ms, 39603 iterations |
-| fast_hot at 0 C | code 5, 54.521 ms | code 5, 54.525 ms, 41113 iterations |
-| slow_cold | code 10, 54.521 ms | "timestep too small" at 2.571 ms, node iref |
-| slow_cold at 70 C | code 25, 54.521 ms | "timestep too small" at 2.571 ms |
+| typical | code 10, 54.521 ms, 52836 iterations, 538 s CPU | code 10, 54.521 ms, 44152 iterations, 454 s CPU |
+| fast_hot | code 16, 54.277 ms (CI run) | code 15, 54.521 ms, 38583 iterations |
+| slow_cold | code 10, 54.521 ms (CI run) | "timestep too small" at 2.566 ms, node iref |
+| slow_cold at 70 C | code 25, 54.521 ms (CI run) | "timestep too small" at 2.566 ms |
 
-The sine clock saves about 20 % of the Newton iterations, but at ss the replica's power-up failed as before. With the old pulse clock kept for the first eight periods (to 3.05 ms) and the sine after it, both ss points passed the power-up and stopped with "timestep too small" at node iref at 12.34 ms instead. At fast_hot the sine clock's search ended one clock period later than the committed deck's, which was not looked into. calibrate.inc keeps the pulse clock.
+The clock saves about 16 % of the Newton iterations at typical, but at ss the replica's power-up failed as before, also with `itl4=100`. With the old pulse clock kept for the first eight periods (to 3.05 ms) and the sine after it, both ss points passed the power-up and stopped with "timestep too small" at node iref at 12.34 ms instead. At fast_hot the committed deck ends its search one clock period earlier than at the other corners and one code higher than the sine clock; which of the two decks the logic follows more truly was not settled. calibrate.inc keeps the pulse clock.
 
 ## Cause
 
