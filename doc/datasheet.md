@@ -49,7 +49,7 @@ The supply current after calibration is dominated by the OTAs' bias and by the l
 
 The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim, and its leakage comes from the routed netlist of the OpenROAD flow in kit cells, held in its done state. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
 
-The figures below are from the full CI run of commit 9cb1baa (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN for hubal with every failure in signoff/pending, SIGNOFF PASS for hubal_core). Each is the worst of the corners or samples that its row names.
+The figures below are from the full CI run of commit 44858ef (.ci/run on a clean clone with an empty HOME, SIGNOFF PASS for hubal and for hubal_core). Each is the worst of the corners or samples that its row names.
 
 | Row | Limit | Unit | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|

@@ -258,7 +258,7 @@ The model bench (`signoff sim signoff/hubal.toml model --corner C`) runs the ota
 
 The model's noise is 4% low at every corner. It takes each OTA's input noise as flat at its 10 Hz density, and it leaves out the bias lines and the 100 kohm source resistors.
 
-The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the lowpass's damping pair G7 on vdd instead of pbias. That OTA's tail is off, so the transistors' lowpass keeps half its damping and its edge rises from 12.2 to 17.2 Hz, while the ota bench never sees the filter netlist and the model keeps two working G7 OTAs. With the patch applied to a copy, `signoff sim signoff/hubal.toml model --corner slow_cold,typical,fast_hot` gave a centre error of -16.08% at typical, -15.98% at slow_cold and -15.85% at fast_hot (extracted core). Earlier choices lost the operating point at slow_cold or moved the centre too little; they are listed in doc/failures, operating point of the damping fault at ss.
+The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the lowpass's damping pair G7 on vdd instead of pbias. That OTA's tail is off, so the transistors' lowpass keeps half its damping and its edge rises from 12.2 to 17.2 Hz, while the ota bench never sees the filter netlist and the model keeps two working G7 OTAs. With the patch applied to a copy, `signoff sim signoff/hubal.toml model --corner slow_cold,typical,fast_hot` gave a centre error of -16.08% at typical, -15.98% at slow_cold and -15.85% at fast_hot (extracted core). The faults check of the full CI run of commit 44858ef gave the same three figures and caught the fault. Earlier choices lost the operating point at slow_cold or moved the centre too little; they are listed in doc/failures, operating point of the damping fault at ss.
 
 `make sweep` draws 1000 channels at each corner from mismatch samples of the block benches and runs each one before and after a model of the search. Its figures and the way each block is drawn are in Model sweeps.
 
@@ -267,6 +267,6 @@ The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the l
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
 - At ff 70 C the replica's on sink switches pass about 2.2 nA into nbias while calibrating (doc/crossings.md), and the filter's tail moves by -0.38% between the search and use at fast_hot.
 - At ff, 1.08 V and 70 C the search lands 2 LSB below its best code, with both edges inside their limits (doc/crossings.md). The cause is not found yet.
-- The full CI run takes about 40 minutes on 8 cores against the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 12 minutes each, and no faster deck gave the same results (doc/failures, faster search transient stopped at the replica power-up).
+- The full CI run takes about 26 minutes on 8 cores (CI run of commit 44858ef), close to the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 10 to 12 minutes each, and no faster deck has run through the replica's power-up at ss (doc/failures, faster search transient stopped at the replica power-up).
 - Noise at fast_hot (96.7 uVrms) and the highpass loop's margin there (60.3 deg) are within 4% and 0.5% of their limits.
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, and its mirror has no stack, so its offset is larger than planned.
