@@ -11,10 +11,10 @@ xo2 ra rb r pbias nbr ncas pcas vdd vss hubal_ota
 xo3 ra rb r pbias nbr ncas pcas vdd vss hubal_ota
 xo4 ra rb r pbias nbr ncas pcas vdd vss hubal_ota
 
-* CR 3.70 pF puts the threshold near half an LSB above the best code, as the search truncates. At 3.63 pF
-* the search landed 2, 1, 1, 0 and 2 LSB below the best code at typical, slow_cold, fast_hot, ff 0 C and
-* ss 70 C, so CR was raised by 2%, about one LSB at each.
-xcr ca cb cap_cmim w=49.7u l=49.7u
+* CR 3.75 pF (50 um square) puts the threshold about half an LSB above the best code, as the search
+* truncates. At 3.63 pF the search landed 2, 1, 1, 0 and 2 LSB below the best code at typical, slow_cold,
+* fast_hot, ff 0 C and ss 70 C; at 3.70 pF 1, 0, 0, 0 and 1 below, and 2 below at ff, 1.08 V, 70 C.
+xcr ca cb cap_cmim w=50.0u l=50.0u
 
 * estimated wire loads
 xwr r vss cparasitic c=50f
