@@ -29,7 +29,8 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - dV of 15 mV and Vth of 150 mV from one rhigh string (ratio 10.00 in the ``ladder`` bench at every
        corner), the replica inputs swapped and CR flipped at mid-window.
      - ``calibration`` prints code_error_lsb at every corner. Hand runs (doc/crossings.md): 0 LSB at
-       ss 1.32 V 0 C, and 2 LSB at ff 1.08 V 70 C, where the step is smallest, which is open.
+       ss 1.32 V at 0 and 70 C and ff 1.08 V 0 C, and 1 LSB at ff 1.08 V 70 C, where the step is smallest
+       (CR 3.75 pF).
    * - R3
      - With 2qI per device and the kit's flicker the output noise is 75 to 97 uVrms, not 50.
      - blocks noise at fast_hot

@@ -66,14 +66,16 @@ At ff 70 C the replica's on sink switches (MNB1, MNB2) pass about 2.2 nA from th
 
 ## Calibration
 
-The whole IP's search at the two crossings where the ladder's step is largest and smallest, with the drawn OTA and DAC, the ladder of 2u/40u units and CR at 3.70 pF (`signoff sim tools/crossings.toml calibration --corner ss_high_supply,ff_low_supply -j 2`):
+The whole IP's search at the two crossings where the ladder's step is largest and smallest, with the drawn OTA and DAC, the ladder of 2u/40u units and CR at 3.75 pF (`signoff sim tools/crossings.toml calibration --corner ss_high_supply,ff_low_supply -j 6`, at commit c51b564). The bench's hot and cold rows also ran each crossing at 0 and 70 C:
 
-| Corner | Time | Code | Best code | Error | Low edge | High edge | Tail, search against use |
-|---|---|---|---|---|---|---|---|
-| ss_high_supply | 54.52 ms | 9 | 9 | 0 LSB | 8.15 Hz | 11.86 Hz | -0.02% |
-| ff_low_supply | 54.28 ms | 16 | 18 | 2 LSB | 7.76 Hz | 11.59 Hz | -0.26% |
+| Corner | Temperature | Time | Code | Best code | Error | Low edge | High edge | Tail, search against use |
+|---|---|---|---|---|---|---|---|---|
+| ss_high_supply | 0 C | 54.521 ms | 9 | 9 | 0 LSB | 8.15 Hz | 11.86 Hz | -0.01% |
+| ss_high_supply | 70 C | 54.521 ms | 25 | 25 | 0 LSB | 8.08 Hz | 11.73 Hz | -0.03% |
+| ff_low_supply | 0 C | 54.521 ms | 6 | 6 | 0 LSB | 8.08 Hz | 11.94 Hz | -0.24% |
+| ff_low_supply | 70 C | 54.521 ms | 17 | 18 | 1 LSB | 7.91 Hz | 11.81 Hz | -0.39% |
 
-At ff, 1.08 V and 70 C the search lands two codes low, against one allowed, although both edges stay inside their limits. The cause is not found yet. The step is 13.3 mV there against 16.4 mV at fast_hot, where the search hits its best code, but the pair's compression differs by only about 0.5% between the two steps (0.25 LSB), and the comparator's offset of 1.1 mV on a 133 mV threshold is about 0.4 LSB. The early end at 54.28 ms came from an unknown state on the logic's clock in the search deck, which counted one clock twice (doc/failures, an unknown clock state in the search deck); with that mended, a hand run of the same point still ends at code 16, at 54.521 ms. This is open and listed in signoff/pending.
+Every point is within the one LSB allowed. With CR at 3.70 pF the search at ff, 1.08 V and 70 C had ended at code 16, two codes low, because the search truncates and sat about 0.6 LSB low on average; CR was raised to 3.75 pF (doc/failures, search two codes low at ff, 1.08 V and 70 C).
 
 ## Not run
 

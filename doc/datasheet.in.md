@@ -42,7 +42,7 @@ After the supply ramp, release rst_n and raise cal_en. The search takes 54.3 to 
 
 The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core, hand run before the comparator got its own bias line and CR became 3.70 pF). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
 
-The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 72.8 nA at typical (45.6 nA analog, 27.2 nA logic with the clock stopped), 42.0 nA at slow_cold and 1000 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
+The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 72.9 nA at typical (45.7 nA analog, 27.2 nA logic with the clock stopped), 42.1 nA at slow_cold and 1000 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
 
 ## Results
 

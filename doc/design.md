@@ -105,19 +105,19 @@ The highpass is the four-OTA loop of the plan, with G3 inverting. The lowpass is
 
 ## Calibration
 
-The replica's four OTAs integrate a 15 mV step from the ladder onto CR (3.70 pF). A trial resets CR, ramps for 16 clocks, swaps the replica inputs and disconnects CR for 4 clocks while the OTAs settle, reconnects CR flipped and ramps for 16 more. The flip cancels the replica's offset and any constant leakage on the ramp node to first order. The comparator then says whether the ramp passed Vth = 150 mV, and a pass clears the trial bit. Five trials after 16 clocks of warm-up take 221 clocks, 54 ms. The ladder's 80 rhigh units are 2u/40u each. At 0.5u/10u the step's mismatch was 3.1% (0.47 mV sigma at typical), which the model sweeps found to be the largest error of the search, about 1.5 LSB; at 2u/40u the sweep gives 0.101 mV sigma (0.7%) and 0.32 LSB of the search. With the larger units the search ended at the same code at all five points of the table below.
+The replica's four OTAs integrate a 15 mV step from the ladder onto CR (3.75 pF). A trial resets CR, ramps for 16 clocks, swaps the replica inputs and disconnects CR for 4 clocks while the OTAs settle, reconnects CR flipped and ramps for 16 more. The flip cancels the replica's offset and any constant leakage on the ramp node to first order. The comparator then says whether the ramp passed Vth = 150 mV, and a pass clears the trial bit. Five trials after 16 clocks of warm-up take 221 clocks, 54 ms. The ladder's 80 rhigh units are 2u/40u each. At 0.5u/10u the step's mismatch was 3.1% (0.47 mV sigma at typical), which the model sweeps found to be the largest error of the search, about 1.5 LSB; at 2u/40u the sweep gives 0.101 mV sigma (0.7%) and 0.32 LSB of the search. With the larger units the search ended at the same code at all five points of the table below.
 
-The search at each corner, with the drawn OTA and DAC extracted and CR at 3.70 pF (`signoff sim signoff/hubal.toml calibration --corner CORNER`, which also runs the rows at the crossings of temperature):
+The search at each corner, with the drawn OTA and DAC extracted and CR at 3.75 pF (full CI run of commit c51b564, calibration bench, with the rows at the crossings of temperature and capacitor corner):
 
 | Corner | Time | Code | Best code | Low edge | High edge | Tail, search against use |
 |---|---|---|---|---|---|---|
-| typical, 27 C | 54.52 ms | 10 | 11 | 7.99 Hz | 11.65 Hz | -0.12% |
-| slow_cold, 0 C | 54.52 ms | 10 | 10 | 8.07 Hz | 11.72 Hz | +0.05% |
-| fast_hot, 70 C | 54.52 ms | 16 | 16 | 7.95 Hz | 11.87 Hz | -0.38% |
-| ss, wcs, 70 C | 54.52 ms | 25 | 26 | 7.97 Hz | 11.56 Hz | -0.02% |
-| ff, bcs, 0 C | 54.52 ms | 5 | 5 | 8.03 Hz | 11.89 Hz | -0.46% |
+| typical, 27 C | 54.52 ms | 11 | 11 | 8.17 Hz | 11.92 Hz | -0.09% |
+| slow_cold, 0 C | 54.52 ms | 11 | 10 | 8.23 Hz | 11.96 Hz | -0.02% |
+| fast_hot, 70 C | 54.52 ms | 16 | 16 | 7.95 Hz | 11.87 Hz | -0.39% |
+| ss, wcs, 70 C | 54.52 ms | 26 | 26 | 8.10 Hz | 11.75 Hz | -0.01% |
+| ff, bcs, 0 C | 54.52 ms | 6 | 5 | 8.22 Hz | 12.15 Hz | -0.38% |
 
-CR was first rescaled from 3.98 pF once the fold and the bias chain had changed (doc/failures, search error with the drawn fold). At slow_cold the search then kept the MSB and cleared every later bit, because nbias came up only 7 ms after the supply ramp and the replica had not recovered by the first trial (doc/failures, first trial of the search at slow_cold). The nbias loop's CC now goes to vdd, and the comparator has its own bias line (Comparator, below). With CR at 3.63 pF the search then landed 2, 1, 1, 0 and 2 LSB below the best code in the order of the table, so CR was raised by 2%.
+CR was first rescaled from 3.98 pF once the fold and the bias chain had changed (doc/failures, search error with the drawn fold). At slow_cold the search then kept the MSB and cleared every later bit, because nbias came up only 7 ms after the supply ramp and the replica had not recovered by the first trial (doc/failures, first trial of the search at slow_cold). The nbias loop's CC now goes to vdd, and the comparator has its own bias line (Comparator, below). With CR at 3.63 pF the search then landed 2, 1, 1, 0 and 2 LSB below the best code in the order of the table, so CR was raised by 2%. At 3.70 pF it landed 1, 0, 0, 1 and 0 LSB below, and 2 below at ff, 1.08 V and 70 C, because the search truncates; CR is now 3.75 pF, which put every point within one LSB (doc/failures, search two codes low at ff, 1.08 V and 70 C).
 
 The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its stages are cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
 
@@ -266,7 +266,7 @@ The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the l
 
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
 - At ff 70 C the replica's on sink switches pass about 2.2 nA into nbias while calibrating (doc/crossings.md), and the filter's tail moves by -0.38% between the search and use at fast_hot.
-- At ff, 1.08 V and 70 C the search lands 2 LSB below its best code, with both edges inside their limits (doc/crossings.md). The cause is not found yet.
-- The full CI run takes about 26 minutes on 8 cores (CI run of commit 44858ef), close to the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 10 to 12 minutes each, and no faster deck has run through the replica's power-up at ss (doc/failures, faster search transient stopped at the replica power-up).
+- The search truncates, so it can end one code below its best code with nothing else wrong, as at ff, 1.08 V and 70 C (code 17 against 18, doc/crossings.md). CR is set so that the search sits within one LSB of its best code at the five points of the table and the four crossing points run, with no margin for a second LSB.
+- The full CI run takes about 27 minutes on 8 cores (CI run of commit c51b564), close to the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 10 to 12 minutes each, and no faster deck has run through the replica's power-up at ss (doc/failures, faster search transient stopped at the replica power-up).
 - Noise at fast_hot (96.7 uVrms) and the highpass loop's margin there (60.3 deg) are within 4% and 0.5% of their limits.
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, and its mirror has no stack, so its offset is larger than planned.
