@@ -8,6 +8,8 @@ import deck  # noqa: E402
 import measure  # noqa: E402
 
 CAL_EN_S = 2e-3
+# the compiled logic that calibrate.inc loads into the d_cosim model; `make rtl` builds it
+LOGIC = deck.ROOT / "build" / "rtl" / "hubal_cal.vvp"
 # the logic's inputs from their bridges in calibrate.inc
 LOGIC_INPUTS = ["clk", "cmpd", "rst_n", "cal_en"]
 
@@ -119,6 +121,9 @@ def edges_at_codes(env, folder, codes, seed=""):
 
 def search(env, folder):
     """The transient search of the whole IP from a supply ramp, with the logic; returns its figures and code."""
+    # Without it ngspice runs on with the logic's outputs at 0, which is no search.
+    if not LOGIC.is_file():
+        raise deck.RunError(f"there is no compiled logic {LOGIC}; `make rtl` builds it")
     body = SEARCH.format(root=deck.ROOT, cal_en=CAL_EN_S)
     log = deck.run("search", deck.compose("hubal_top calibration search", body, env, stdcells=True), folder)
     found = deck.values(log, "time_ms", "code_cal", "pd_end")

@@ -112,8 +112,9 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - blocks the edge rows in use
      - done falls as soon as a new search starts. The port table states that a new cal_en edge is
        needed after the die temperature moves by more than 15 C.
-     - ``recalibration`` (hand run at typical, extracted core): code 9 at 27 C gives 7.89 and 11.51 Hz,
-       held at 42 C 7.46 and 10.89 Hz, a second search there code 12 with 7.94 and 11.59 Hz.
+     - ``recalibration`` (hand run at typical, commit c51b564, extracted OTA and DAC): code 11 at 27 C
+       gives 8.17 and 11.92 Hz, held at 42 C 7.72 and 11.27 Hz, a second search there code 13 with
+       8.04 and 11.72 Hz.
    * - F1
      - At ss the whole IP's .op fails every stepping method and ngspice takes the end of a 10 us
        transient as the operating point: 0.31 nA in the reference diode against 10 nA, noise 21942

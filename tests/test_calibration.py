@@ -72,3 +72,9 @@ def test_tail_refuses_a_garbled_or_empty_waveform(tmp_path, text):
 def test_tail_refuses_a_missing_waveform(tmp_path):
     with pytest.raises(measure.MeasureError):
         calibration.tail_currents(tmp_path / "search_tail.txt", 9)
+
+
+def test_search_fails_without_the_compiled_logic(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration, "LOGIC", tmp_path / "hubal_cal.vvp")
+    with pytest.raises(calibration.deck.RunError, match="no compiled logic"):
+        calibration.search({}, tmp_path)

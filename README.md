@@ -26,7 +26,7 @@ The OTA on its own (`signoff sim signoff/hubal.toml ota --corner CORNER --schema
 | slow_cold | 1.528 nS | 85.4 dB | 20.7 mV | 7.0 uV/sqrt(Hz) | 89.0 pA | 0.660 | 0.164 | 0.10 / -0.06 mV |
 | fast_hot | 1.173 nS | 53.0 dB | 31.4 mV | 9.2 uV/sqrt(Hz) | 97.1 pA | 0.708 | 0.185 | -0.52 / 1.31 mV |
 
-Recalibration at typical (`signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core, outside CI because no row uses it, hand run before the comparator got its own bias line and CR became 3.70 pF): a search at 27 C ends at code 9 with edges of 7.89 and 11.51 Hz. With code 9 held at 42 C the edges fall to 7.46 and 10.89 Hz. A second search at 42 C ends at code 12 with 7.94 and 11.59 Hz.
+Recalibration at typical (`signoff sim signoff/hubal.toml recalibration --corner typical`, extracted OTA and DAC, outside CI because no row uses it, hand run at commit c51b564 with CR 3.75 pF): a search at 27 C ends at code 11 with edges of 8.17 and 11.92 Hz. With code 11 held at 42 C the edges fall to 7.72 and 11.27 Hz. A second search at 42 C ends at code 13 with 8.04 and 11.72 Hz.
 
 The stability bench opens every OTA loop of the filter and the nbias loop of hubal_bias. With all fourteen drawn OTAs on nbias a cold operating point fails at ss and 0 C, so the nbias loop's deck starts from a held point with the loads' sink gates on a unity copy of nbias and is checked against it (doc/failures, operating point of the nbias loop deck at ss).
 
@@ -95,4 +95,4 @@ The other tools are those of the machine image: ngspice 45, xschem, Magic, netge
 | code[4:0] | out | tuning code |
 | done | out | calibration finished and code valid; falls when a new search starts |
 
-The transconductance of a weak-inversion OTA at a fixed current falls as 1/UT, so the edges drift by about -0.3%/K after calibration. A new rising edge on cal_en is recommended after the die temperature has moved by more than 15 C from the temperature of the last calibration.
+The transconductance of a weak-inversion OTA at a fixed current falls as 1/UT, so the edges drift by about -0.37%/K after calibration. A new rising edge on cal_en is recommended after the die temperature has moved by more than 15 C from the temperature of the last calibration.
