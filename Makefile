@@ -37,7 +37,7 @@ flow:
 layout: $(LAYOUTS)
 
 # Each script writes build/layout/CELL.gds itself; stdin is closed so that Magic exits on a script error.
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common/draw.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1

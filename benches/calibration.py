@@ -46,6 +46,7 @@ print time_ms
 .endc
 """
 
+# the section edges: each section's response against its own passband, into {name}.txt
 EDGES = """
 {params}
 .include {root}/benches/common/static.inc
@@ -54,7 +55,7 @@ EDGES = """
 ac dec 40 0.5 100
 let highpass = mag(v(xtop.h) / v(sig))
 let lowpass = mag(v(vout) / v(xtop.h))
-wrdata code_{code}.txt highpass lowpass
+wrdata {name}.txt highpass lowpass
 .endc
 """
 
@@ -111,7 +112,7 @@ def edges_at_codes(env, folder, codes, seed=""):
     vdd = float(env["vdd"])
     edges = {}
     for code in sorted(codes):
-        body = EDGES.format(params=deck.code_params(code, vdd), root=deck.ROOT, code=code,
+        body = EDGES.format(params=deck.code_params(code, vdd), root=deck.ROOT, name=f"code_{code}",
                             probe=deck.op_probe("xtop."))
         _, seed = deck.small_signal(f"edges_{code}", f"hubal_top section edges at code {code}", body, env, folder,
                                     label=f"code{code}_", seed=seed)

@@ -5,26 +5,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import calibration  # noqa: E402
 import deck  # noqa: E402
 import measure  # noqa: E402
 
 
-BODY = """
-{params}
-.include {root}/benches/common/static.inc
-.control
-{probe}
-ac dec 40 0.5 100
-let highpass = mag(v(xtop.h) / v(sig))
-let lowpass = mag(v(vout) / v(xtop.h))
-wrdata {name}.txt highpass lowpass
-.endc
-"""
-
-
 def edges(env, folder, name):
-    body = BODY.format(params=deck.code_params(deck.NOMINAL_CODE, float(env["vdd"])), root=deck.ROOT,
-                       name=name, probe=deck.op_probe("xtop."))
+    body = calibration.EDGES.format(params=deck.code_params(deck.NOMINAL_CODE, float(env["vdd"])),
+                                    root=deck.ROOT, name=name, probe=deck.op_probe("xtop."))
     deck.small_signal(name, f"hubal_top edges, {name}", body, env, folder, label=f"{name}_")
     return measure.section_edges(folder / f"{name}.txt")
 
