@@ -32,7 +32,7 @@ The stability bench opens every OTA loop of the filter and the nbias loop of hub
 
 The crossings of the specification's ranges (ss at 1.32 V and 0 C, ff at 1.08 V and 70 C, and the passives against the transistors) were run by hand for each block's shortest bench. Their figures and commands are in doc/crossings.md.
 
-The full CI run of commit c51b564 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 1593 s for `make test`, and about 27 minutes in all with the package install, within the 30 minutes that the specification aims at. It ended SIGNOFF PASS for hubal, with all 30 rows of the specification met and the three planted faults of hubal.toml each caught, and SIGNOFF PASS for hubal_core, with its layout fault caught. signoff's spec check took 1446 s and its faults check 83 s. Times of the benches in that run (file times of their run folders, eight at a time on eight cores): calibration 647 to 696 s a corner and 604 to 615 s at each crossing of temperature and capacitor corner, top 1033 to 1063 s, thd 681 to 802 s, stability and model 37 to 50 s, noise 14 to 16 s, each of the 20 mismatch samples 22 to 29 s, dac, logic and flow a few seconds; the flow itself runs once in the Makefile, in about 55 s. The calibration search runs eleven times, in calibration, top and thd, so the run takes two rounds of searches; a faster search deck is not found yet (doc/failures, faster search transient stopped at the replica power-up).
+The full CI run of commit e9c90b5 (`.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine) took 2353 s for `make test`, 39 minutes in all, over the 30 minutes that the specification aims at and within CI's limit of 120 minutes. It ended SIGNOFF PASS for hubal, with all 30 rows of the specification met and the three planted faults of hubal.toml each caught, and SIGNOFF PASS for hubal_core, with its layout fault caught. signoff's spec check took 2119 s and its faults check 122 s. Times of the benches in that run (file times of their run folders, eight at a time on eight cores): calibration 931 to 1001 s a corner and 921 to 923 s at each crossing of temperature and capacitor corner, top 1484 to 1492 s, thd 996 to 1113 s, stability and model 57 to 70 s, noise 20 to 27 s, each of the 20 mismatch samples 39 to 53 s, dac, logic and flow a few seconds; the flow itself runs once in the Makefile, in 98 s. Every figure of the run equals that of the full CI run of commit c51b564, whose decks were the same, which took 1593 s for `make test` (about 27 minutes in all): every bench, the short ones too, ran 1.4 to 1.7 times longer on the machine of the later run, and a lone search of the recalibration bench took 15.3 minutes against 10 to 12 before. The calibration search runs eleven times, in calibration, top and thd, so the run takes two rounds of searches, and the benches' CPU time alone, about 13700 s, is 29 minutes on eight cores at that speed; a faster search deck is not found yet (doc/failures, faster search transient stopped at the replica power-up).
 
 ![Iout against the differential input](doc/plots/ota_iout.png)
 ![gm against the differential input](doc/plots/ota_gm.png)

@@ -41,15 +41,15 @@ Hubal is a self-tuning alpha-band bandpass filter for one channel of a multichan
 
 After the supply ramp, release rst_n and raise cal_en. The search takes 54.3 to 54.5 ms (16 warm-up clocks and five trials of 41 clocks), after which done rises, the code is held and the replica, comparator and ladder are powered down. The comparator's own bias diode stays on, 1.5 nA. The filter's capacitor nodes settle from the supply ramp in about 0.6 s, which runs at the same time as the search.
 
-The edges drift by about -0.3%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a code found at 27 C puts the edges at 7.46 and 10.89 Hz at 42 C, still inside the limits, and a new search there gives 7.94 and 11.59 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted core, hand run before the comparator got its own bias line and CR became 3.70 pF). We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
+The edges drift by about -0.37%/K at a held code, because the OTAs' gm at a fixed current falls as 1/UT. At typical, a search at 27 C ends at code 11 with edges of 8.17 and 11.92 Hz; with code 11 held at 42 C the edges fall to 7.72 and 11.27 Hz, still inside the limits, and a new search there ends at code 13 with 8.04 and 11.72 Hz (recalibration bench, `signoff sim signoff/hubal.toml recalibration --corner typical`, extracted OTA and DAC, hand run at commit c51b564 with CR 3.75 pF). At that drift the high edge reaches its limit about 25 C above the temperature of the search. We recommend a new cal_en edge after the die temperature has moved by more than 15 C.
 
-The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 72.8 nA at typical (45.6 nA analog, 27.2 nA logic with the clock stopped), 42.0 nA at slow_cold and 1000 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
+The supply current after calibration is dominated by the OTAs' bias and by the logic's leakage, which grows steeply with temperature and process. The top bench of the full CI run named below gives 72.9 nA at typical (45.7 nA analog, 27.2 nA logic with the clock stopped), 42.1 nA at slow_cold and 1000 nA at fast_hot, of which 878 nA is the routed logic's leakage at ff, 1.32 V and 70 C. The specification limits the supply current at typical only.
 
 ## Results
 
 The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim, and its leakage comes from the routed netlist of the OpenROAD flow in kit cells, held in its done state. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
 
-The figures below are from the full CI run of commit c51b564 (.ci/run on a clean clone with an empty HOME, SIGNOFF PASS for hubal and for hubal_core). Each is the worst of the corners or samples that its row names.
+The figures below are from the full CI run of commit e9c90b5 (.ci/run on a clean clone with an empty HOME, SIGNOFF PASS for hubal and for hubal_core). Each is the worst of the corners or samples that its row names.
 
 | Row | Limit | Unit | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|

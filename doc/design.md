@@ -107,7 +107,7 @@ The highpass is the four-OTA loop of the plan, with G3 inverting. The lowpass is
 
 The replica's four OTAs integrate a 15 mV step from the ladder onto CR (3.75 pF). A trial resets CR, ramps for 16 clocks, swaps the replica inputs and disconnects CR for 4 clocks while the OTAs settle, reconnects CR flipped and ramps for 16 more. The flip cancels the replica's offset and any constant leakage on the ramp node to first order. The comparator then says whether the ramp passed Vth = 150 mV, and a pass clears the trial bit. Five trials after 16 clocks of warm-up take 221 clocks, 54 ms. The ladder's 80 rhigh units are 2u/40u each. At 0.5u/10u the step's mismatch was 3.1% (0.47 mV sigma at typical), which the model sweeps found to be the largest error of the search, about 1.5 LSB; at 2u/40u the sweep gives 0.101 mV sigma (0.7%) and 0.32 LSB of the search. With the larger units the search ended at the same code at all five points of the table below.
 
-The search at each corner, with the drawn OTA and DAC extracted and CR at 3.75 pF (full CI run of commit c51b564, calibration bench, with the rows at the crossings of temperature and capacitor corner):
+The search at each corner, with the drawn OTA and DAC extracted and CR at 3.75 pF (full CI runs of commits c51b564 and e9c90b5, which gave the same figures, calibration bench, with the rows at the crossings of temperature and capacitor corner):
 
 | Corner | Time | Code | Best code | Low edge | High edge | Tail, search against use |
 |---|---|---|---|---|---|---|
@@ -267,6 +267,6 @@ The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the l
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
 - At ff 70 C the replica's on sink switches pass about 2.2 nA into nbias while calibrating (doc/crossings.md), and the filter's tail moves by -0.38% between the search and use at fast_hot.
 - The search truncates, so it can end one code below its best code with nothing else wrong, as at ff, 1.08 V and 70 C (code 17 against 18, doc/crossings.md). CR is set so that the search sits within one LSB of its best code at the five points of the table and the four crossing points run, with no margin for a second LSB.
-- The full CI run takes about 27 minutes on 8 cores (CI run of commit c51b564), close to the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 10 to 12 minutes each, and no faster deck has run through the replica's power-up at ss (doc/failures, faster search transient stopped at the replica power-up).
+- The full CI run took about 27 minutes on 8 cores (CI run of commit c51b564) and 39 minutes for the same decks on a slower machine (CI run of commit e9c90b5), against the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 10 to 12 minutes each on the first machine and 15 to 16 on the second, and no faster deck has run through the replica's power-up at ss (doc/failures, faster search transient stopped at the replica power-up).
 - Noise at fast_hot (96.7 uVrms) and the highpass loop's margin there (60.3 deg) are within 4% and 0.5% of their limits.
 - The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, and its mirror has no stack, so its offset is larger than planned.

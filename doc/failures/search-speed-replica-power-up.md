@@ -61,3 +61,7 @@ When the replica powers up (2.57 ms in the committed deck), the iref node needs 
 ## Fix
 
 None yet. calibrate.inc is unchanged. A faster search first needs the power-up of the replica and the reference node to converge with margin, so that the step history before it no longer decides whether the run finishes.
+
+## CI time on a slower machine
+
+The full CI run of commit e9c90b5 took 39 minutes against the 30 that the specification aims at. Its figures equal those of the run of commit c51b564 (27 minutes), whose decks were the same, but every bench ran 1.4 to 1.7 times longer, the short noise and mismatch benches too, and a lone search of the recalibration bench took 15.3 minutes. The benches' CPU time in that run is about 13700 s, 29 minutes on eight cores before the build, the faults check and hubal_core, so the aim needs a faster search on such a machine. It is not met yet.
