@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Calibration of the whole IP: the transient search with the logic, then the section edges around the result."""
+import bisect
 import sys
 from pathlib import Path
 
@@ -27,10 +28,10 @@ xtc5 tc4 xtop.pbias vdd vdd sg13_lv_pmos w=2.2u l=10u
 vtail vdd tcopy 0.35
 
 .control
-save c0 c1 c2 c3 c4 done pd vdd i(vtail) xtop.r xtop.tth
+save c0 c1 c2 c3 c4 done pd vdd i(vtail) xtop.r xtop.tth xtop.nbias
 tran 10u 64m 0 10u
 eprvcd clk cmpd rst_n cal_en > logic.vcd
-wrdata search_tail.txt i(vtail) v(c0) v(c1) v(c2) v(c3) v(c4) v(pd) v(vdd) v(xtop.r) v(xtop.tth)
+wrdata search_tail.txt i(vtail) v(c0) v(c1) v(c2) v(c3) v(c4) v(pd) v(vdd) v(xtop.r) v(xtop.tth) v(xtop.nbias)
 meas tran t_done when v(done)=0.6 rise=1
 let time_ms = (t_done - {cal_en}) * 1e3
 meas tran bit0 find v(c0) at=63m
@@ -60,12 +61,13 @@ wrdata {name}.txt highpass lowpass
 """
 
 
-def tail_currents(path, code):
-    """Tail copy current in pA while the search holds code, and after done.
+# one clock period at 4.096 kHz, and the DAC's base of 40 units under the code
+PERIOD = 1 / 4096
+DAC_BASE = 40
 
-    The tail follows the code, so the search figure is taken only while the search holds the final
-    code, over the settled second half of each such stretch.
-    """
+
+def read_search(path):
+    """Rows of search_tail.txt: time, tail copy (pA), nbias (mV), code bits, pd, vdd, r and tth (V)."""
     if not Path(path).is_file():
         raise measure.MeasureError(f"no search waveform {path}")
     rows = []
@@ -77,30 +79,82 @@ def tail_currents(path, code):
             numbers = [float(word) for word in words]
         except ValueError:
             raise measure.MeasureError(f"{path}: unreadable line '{line.strip()}'") from None
-        if len(numbers) != 20:
-            raise measure.MeasureError(f"{path}: {len(numbers)} columns where wrdata writes 20")
-        rows.append((numbers[0], abs(numbers[1]), numbers[3:12:2], numbers[13], numbers[15]))
+        if len(numbers) != 22:
+            raise measure.MeasureError(f"{path}: {len(numbers)} columns where wrdata writes 22")
+        vdd = numbers[15]
+        rows.append({"time": numbers[0], "tail": abs(numbers[1]) * 1e12, "nbias": numbers[21] * 1e3,
+                     "code": sum((bit > vdd / 2) << k for k, bit in enumerate(numbers[3:12:2])),
+                     "pd": numbers[13] > vdd / 2, "r": numbers[17], "tth": numbers[19]})
+    return rows
+
+
+def held_levels(rows, code):
+    """Tail copy current in pA and nbias in mV while the search holds code, and after done.
+
+    Both follow the code, so the search figures are taken only while the search holds the final code,
+    over the settled second half of each such stretch. Returns {"tail": (search, done), "nbias": (...)},
+    with None for a state that the waveform never reaches.
+    """
     stretches, current = [], []
-    for time, tail, bits, pd, vdd in rows:
-        held = sum((bit > vdd / 2) << k for k, bit in enumerate(bits))
-        if pd < vdd / 2 and held == code and time > 2.5e-3:
-            current.append((time, tail))
+    for row in rows:
+        if not row["pd"] and row["code"] == code and row["time"] > 2.5e-3:
+            current.append(row)
         elif current:
             stretches.append(current)
             current = []
     if current:
         stretches.append(current)
-    weighted, span = 0.0, 0.0
-    for stretch in stretches:
-        start = (stretch[0][0] + stretch[-1][0]) / 2
-        settled = [point for point in stretch if point[0] >= start]
-        for (t0, i0), (t1, i1) in zip(settled, settled[1:]):
-            weighted += (i0 + i1) / 2 * (t1 - t0)
-            span += t1 - t0
-    done = [tail for time, tail, _, pd, vdd in rows if time >= 62e-3 and pd > vdd / 2]
-    if span < 1e-3 or not done:
-        return None, (sum(done) / len(done) * 1e12 if done else None)
-    return weighted / span * 1e12, sum(done) / len(done) * 1e12
+    found = {}
+    for name in ("tail", "nbias"):
+        weighted, span = 0.0, 0.0
+        for stretch in stretches:
+            start = (stretch[0]["time"] + stretch[-1]["time"]) / 2
+            settled = [(row["time"], row[name]) for row in stretch if row["time"] >= start]
+            for (t0, v0), (t1, v1) in zip(settled, settled[1:]):
+                weighted += (v0 + v1) / 2 * (t1 - t0)
+                span += t1 - t0
+        done = [row[name] for row in rows if row["time"] >= 62e-3 and row["pd"]]
+        done_mean = sum(done) / len(done) if done else None
+        found[name] = (weighted / span if span >= 1e-3 and done else None, done_mean)
+    return found
+
+
+def trial_margins(rows):
+    """(trial code, r - tth in mV) at the end of each trial's ramp.
+
+    The logic samples the comparator at the clock edge that ends the ramp and changes the code (or, after
+    the last trial, raises pd) one clock later, when it has already reset r, so each ramp is read just
+    before the edge a period before that change. The warm-up's own change from the nominal code starts
+    no trial and is skipped.
+    """
+    times = [row["time"] for row in rows]
+    found = []
+    for before, after in zip(rows, rows[1:]):
+        if before["pd"] or before["time"] < 2.5e-3 or (after["code"] == before["code"] and not after["pd"]):
+            continue
+        end = after["time"] - PERIOD - 2e-6
+        index = max(0, min(len(rows) - 1, bisect.bisect_right(times, end) - 1))
+        at = rows[index]
+        if at["pd"] or (found and at["time"] <= found[-1][0]):
+            continue
+        found.append((at["time"], at["code"], (at["r"] - at["tth"]) * 1e3))
+    return [(code, margin) for _, code, margin in found[1:]]
+
+
+def trip_code(margins):
+    """The code, as a real number, at which the ramp meets the threshold, and the ramp's slope in mV
+    an LSB: a least-squares line of the trials' margins against DAC_BASE + code."""
+    codes = sorted({code for code, _ in margins})
+    if len(codes) < 2:
+        raise measure.MeasureError(f"trip code needs trials at two codes at least, got {codes}")
+    count = len(margins)
+    xs = [DAC_BASE + code for code, _ in margins]
+    ys = [margin for _, margin in margins]
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    if slope >= 0:
+        raise measure.MeasureError(f"the ramp does not grow with the code (margin slope {slope:.3f} mV)")
+    return mean_x - mean_y / slope - DAC_BASE, -slope
 
 
 def edges_at_codes(env, folder, codes, seed=""):
@@ -163,7 +217,13 @@ def main():
         low_code, high_code = max(0, best - 2), min(31, best + 2)
     else:
         raise deck.RunError("no best code found within 16 windows")
-    tail_search, tail_done = tail_currents(folder / "search_tail.txt", code_cal)
+    rows = read_search(folder / "search_tail.txt")
+    levels = held_levels(rows, code_cal)
+    trip, slope = trip_code(trial_margins(rows))
+    window = {code: edges[code] for code in range(max(0, best - 2), min(31, best + 2) + 1) if code in edges}
+    centre = measure.centre_code(window)
+    tail_search, tail_done = levels["tail"]
+    nbias_search, nbias_done = levels["nbias"]
     low, high = edges[code_cal]
     low_nominal, high_nominal = edges[deck.NOMINAL_CODE]
 
@@ -171,6 +231,11 @@ def main():
     print(f"code_cal = {code_cal}")
     print(f"code_best = {best}")
     print(f"code_error_lsb = {abs(code_cal - best)}")
+    print(f"code_offset_lsb = {code_cal - best}")
+    print(f"code_trip = {trip:.3f}")
+    print(f"code_centre = {centre:.3f}")
+    print(f"trip_offset_lsb = {trip - centre:.3f}")
+    print(f"ramp_slope_mv = {slope:.4f}")
     print(f"low_edge_hz = {low:.4f}")
     print(f"high_edge_hz = {high:.4f}")
     print(f"low_edge_untrimmed_hz = {low_nominal:.4f}")
@@ -185,6 +250,10 @@ def main():
         print(f"tail_search_pa = {tail_search:.3f}")
         print(f"tail_shift_pct = {100 * (tail_search / tail_done - 1):.3f}")
     print(f"tail_done_pa = {tail_done:.3f}")
+    if nbias_search is not None:
+        print(f"nbias_search_mv = {nbias_search:.3f}")
+        print(f"nbias_shift_mv = {nbias_search - nbias_done:.3f}")
+    print(f"nbias_done_mv = {nbias_done:.3f}")
 
 
 if __name__ == "__main__":

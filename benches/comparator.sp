@@ -1,4 +1,4 @@
-* hubal_comparator: offset, delay, input leakage, supply current and pd clamp
+* hubal_comparator: offset, delay, trip error, input leakage and capacitance, supply current and pd clamp
 
 * abstol stays at the header's 1e-13. With 1e-14 the floating nodes of the pd instance cut nearly every
 * step and the run did not finish, so leakage figures below about 0.1 pA are not resolved.
@@ -40,14 +40,14 @@ xrstep refstep vdd reference
 xstep inp instep 0 refstep outstep vdd 0 hubal_comparator
 xbstep cmpstep outstep vdd 0 sg13g2_buf_1
 
-* static input leakage on either side of the decision
-vfar infar 0 {vcm}
+* static input leakage and capacitance on either side of the decision
+vfar infar 0 dc {vcm} ac 1
 xrfar reffar vdd reference
 xfar inp infar 0 reffar outfar vdd 0 hubal_comparator
-vhigh inhigh 0 {vcm - 0.1}
+vhigh inhigh 0 dc {vcm - 0.1} ac 1
 xrhigh refhigh vdd reference
 xhigh inp inhigh 0 refhigh outhigh vdd 0 hubal_comparator
-vlow inlow 0 {vcm - 0.2}
+vlow inlow 0 dc {vcm - 0.2} ac 1
 xrlow reflow vdd reference
 xlow inp inlow 0 reflow outlow vdd 0 hubal_comparator
 
@@ -68,6 +68,10 @@ meas tran t_cross when v(outstep)=half rise=1
 meas tran t_ramp when v(instep)=v(inp) fall=1
 let delay_us = 1e6 * (t_cross - t_ramp)
 let delay_mv = delay_us * 0.0384
+* ramp past the threshold when the decision leaves the kit buffer
+meas tran t_logic when v(cmpstep)=half rise=1
+meas tran v_logic find v(instep) at=t_logic
+let trip_mv = 1e3 * (v(inp)[0] - v_logic)
 meas tran i_on find i(vdda) at=0.5m
 let ion_na = -1e9 * i_on
 meas tran i_off find i(vddoff) at=3.9m
@@ -81,6 +85,16 @@ let ileak_high_pa = -1e12 * i_high
 let ileak_low_pa = -1e12 * i_low
 meas tran out_high find v(outlow) at=3.9m
 meas tran out_low find v(outhigh) at=3.9m
-print offset_mv hysteresis_mv delay_us delay_mv ion_na ioff_pa clamp_v ileak_far_pa ileak_high_pa ileak_low_pa out_high out_low
+print offset_mv hysteresis_mv delay_us delay_mv trip_mv ion_na ioff_pa clamp_v ileak_far_pa ileak_high_pa ileak_low_pa out_high out_low
+
+* capacitance on inn at the three static points
+ac lin 1 1k 1k
+let w1k = 2 * pi * 1e3
+let cin_far_ff = -imag(i(vfar)) / w1k * 1e15
+let cin_high_ff = -imag(i(vhigh)) / w1k * 1e15
+let cin_low_ff = -imag(i(vlow)) / w1k * 1e15
+* the ramp spends its halves between t0 and 50 mV above the threshold
+let cin_ff = (cin_far_ff + cin_high_ff) / 2
+print cin_far_ff cin_high_ff cin_low_ff cin_ff
 .endc
 .end

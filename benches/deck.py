@@ -179,6 +179,15 @@ def small_signal(name, title, body, env, folder, holds=TOP_NODES, prefix="xtop."
     """
     lines, held = nodesets(title, body, env, folder, holds, stdcells, seed)
     log = run(name, compose(title, with_nodesets(body, lines), env, stdcells), folder)
+    try:
+        converged(log, name)
+    except RunError:
+        # In a replica of eight OTAs that was tried and not kept, one code of the edge sweep at ss 1.08 V 0 C
+        # solved its held point and then failed every stepping method from its nodesets; with 1e13 ohm
+        # shunts it converged directly. The retry stays as a guard for any held point that behaves so.
+        # The shunts pass under 0.1 pA at any node, and check_op still holds the point to the held one.
+        log = run(name, compose(title + ", shunts 1e13 ohm",
+                                with_nodesets(body, lines + "\n.options rshunt=1e13"), env, stdcells), folder)
     check_op(log, held, prefix, label)
     return log, lines
 

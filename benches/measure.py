@@ -129,6 +129,26 @@ def best_code(edges, low_target=8.0, high_target=12.0):
     return min(sorted(edges), key=error)
 
 
+def centre_code(edges, low_target=8.0, high_target=12.0):
+    """The code, as a real number, at which the two edges' relative errors are equal and opposite.
+
+    Between two neighbouring codes the errors are taken as linear in the code. The best code is this
+    figure rounded, so a truncating search centred on it must trip half an LSB above it.
+    """
+    codes = sorted(edges)
+    if len(codes) < 2 or any(b != a + 1 for a, b in zip(codes, codes[1:])):
+        raise MeasureError(f"centre code needs neighbouring codes, got {codes}")
+    balance = [edges[code][0] / low_target + edges[code][1] / high_target - 2 for code in codes]
+    for (code, left), right in zip(zip(codes, balance), balance[1:]):
+        if left == 0:
+            return float(code)
+        if (left < 0) != (right < 0):
+            return code + left / (left - right)
+    if balance[-1] == 0:
+        return float(codes[-1])
+    raise MeasureError(f"the edges' errors do not balance between codes {codes[0]} and {codes[-1]}")
+
+
 def vcd_unknowns(path, names):
     """Times in seconds at which each named one-bit signal of a VCD file (ngspice's eprvcd) held x or z.
 

@@ -22,6 +22,10 @@ vinn inn 0 {vcm}
 vin inp 0 pwl(0 {vcm-0.15} 0.6 {vcm+0.15})
 vo out 0 dc {vcm}
 
+* the ladder that gives the replica its step, powered up
+vlpd lpd 0 0
+xlad lpd lt1 lt0 ltth vdd 0 hubal_ladder
+
 * unity-gain buffer for offset and noise, on its own supply so that its current can be read
 xbuf vnin vbuf vbuf pbias nbias ncas pcas vbdd 0 hubal_ota
 vbdd vbdd 0 {vdd}
@@ -66,6 +70,10 @@ if op_good lt 1
 end
 let offset_mv = (v(vbuf) - v(vnin)) * 1e3
 print offset_mv
+let dv_pos = v(lt1) - v(lt0)
+let dv_neg = -dv_pos
+set dv_pos = $&dv_pos
+set dv_neg = $&dv_neg
 
 * output conductance and capacitance at balance
 ac lin 1 1 1
@@ -94,6 +102,23 @@ let lin_mv = 1e3 * 0.5 * min(lin_high - 0.3, 0.3 - lin_low)
 print lin_mv
 let vdiff = v(inp) - v(inn)
 wrdata ota_sweep.txt vdiff iout gm
+
+* The replica's step against the fold's clip. The sweep's ends, 150 mV out, are well past the clip,
+* where one cascode branch has run dry and the output current stops at about 2S - T.
+let dv_mv = 1e3 * $dv_pos
+meas tran step_pos find iout when vdiff=$dv_pos
+meas tran step_neg find iout when vdiff=$dv_neg
+meas tran clip_neg find iout at=1m
+meas tran clip_pos find iout at=0.599
+let step_pos_pa = 1e12 * (step_pos - iout_zero)
+let step_neg_pa = 1e12 * (iout_zero - step_neg)
+let clip_pos_pa = 1e12 * (clip_pos - iout_zero)
+let clip_neg_pa = 1e12 * (iout_zero - clip_neg)
+let clip_pos_ratio = step_pos_pa / clip_pos_pa
+let clip_neg_ratio = step_neg_pa / clip_neg_pa
+let step_clip_pct = 100 * ((clip_pos_ratio gt clip_neg_ratio) * clip_pos_ratio + (clip_pos_ratio le clip_neg_ratio) * clip_neg_ratio)
+let step_lin = (step_pos_pa + step_neg_pa) / (2 * gm_ns * dv_mv)
+print dv_mv step_pos_pa step_neg_pa clip_pos_pa clip_neg_pa step_clip_pct step_lin
 
 noise v(vbuf) vnin dec 20 0.1 1k
 setplot noise1

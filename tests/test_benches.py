@@ -90,8 +90,12 @@ def test_opened_bias_without_a_follower_fails(tmp_path):
 
 
 def test_nbias_loads_put_every_sink_on_the_named_gate():
+    # every OTA of the filter and the replica hangs its sinks on nbias: ten and four
+    spice = Path(__file__).resolve().parents[1] / "spice"
+    otas = sum(line.split()[-1:] == ["hubal_ota"] for name in ("hubal_filter.sp", "hubal_replica.sp")
+               for line in (spice / name).read_text().splitlines() if line.lower().startswith("x"))
     lines = stability.nbias_loads("nbcopy").splitlines()
-    assert len(lines) == stability.NBIAS_LOADS == 14
+    assert len(lines) == stability.NBIAS_LOADS == otas == 14
     assert all(line.split()[5] == "nbcopy" and line.split()[4] == "pbias" for line in lines)
     assert lines[0].startswith("xload0 ") and lines[-1].startswith("xload13 ")
 

@@ -217,3 +217,23 @@ def test_vcd_missing_garbled_or_without_signal_fails(tmp_path):
     path.write_text(VCD)
     with pytest.raises(measure.MeasureError):
         measure.vcd_unknowns(path, ["rst_n"])
+
+
+def test_centre_code_where_the_edge_errors_balance():
+    # errors +1% / -3% at code 10 and +3% / -1% at code 11 balance at 10.5
+    edges = {10: (8.08, 11.64), 11: (8.24, 11.88), 12: (8.40, 12.12)}
+    assert measure.centre_code(edges) == pytest.approx(10.5)
+    # both edges 2% high at 12 and 0% at 11: the balance is at code 11 itself
+    assert measure.centre_code({11: (8.0, 12.0), 12: (8.16, 12.24)}) == pytest.approx(11.0)
+
+
+def test_centre_code_of_a_slow_filter_is_above_the_window_and_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.centre_code({10: (7.0, 10.5), 11: (7.1, 10.6)})
+
+
+def test_centre_code_needs_neighbouring_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.centre_code({10: (8.0, 12.0)})
+    with pytest.raises(measure.MeasureError):
+        measure.centre_code({10: (7.9, 11.9), 12: (8.1, 12.1)})
