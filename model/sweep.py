@@ -3,19 +3,25 @@
 
 Every block's spread comes from mismatch samples of its own bench (tools/sweep.toml), and its nominal
 value from the same bench on nominal models at that corner. A channel is ten filter OTAs with their own
-gm and output conductance on one shared bias chain and DAC, and a replica of four OTAs, CR, the ladder
-and the comparator for the search.
+gm and output conductance on one shared bias chain and DAC, and a replica of N OTAs, CR, the ladder,
+the switches and the comparator for the search.
 
 The search is the SAR of hubal_cal. A trial at code c keeps its bit when the replica's ramp stays
-below the threshold:
-    ramp(c) = Q1 CR / (CR + Cp)^2 + Q2 / (CR + Cp)
-    Q1 = 16 Tclk sum_k I_k(+dV),  Q2 = -16 Tclk sum_k I_k(-dV),  I_k(v) = a_k t(c) I(v - d_k)
-    threshold = Vth + trip
-where I(v) is the ota bench's Iout-Vin sweep, a_k and d_k the replica OTA's own gm factor and offset,
-t(c) the tail at code c against code 12, Cp the rest of the ramp node, and trip the comparator's
-trip error at the ramp's slope (the mean of the comparator bench's delay_mv). The first half charges CR and Cp
-from V0. During the settle the ramp node is held at V0 and CR is flipped, so Cp loses its share of
-the first half.
+below the threshold. With v the ramp node r against t0 and C = CR + Cp,
+    C dv/dt =  sum_k I_k(+dV) - N go v - L(v),    0 < t < T,   v(0) = 0
+    v(T+)   = -v(T) CR / C
+    C dv/dt = -sum_k J_k(-dV) - N go v - L(v),    T < t < 2T
+    ramp(c) = -v(2T),   threshold = Vth + trip
+    I_k(+dV) = t(c) (S+_k g(dV)/g(dVb) + Z_k),   J_k(-dV) = t(c) (S-_k g(-dV)/g(-dVb) - Z_k)
+where T is 16 clock periods, S+_k and S-_k are replica OTA k's own currents at the ota bench's step
+dVb (step_pos_pa, step_neg_pa, so each follows its own fold), Z_k its current at zero input
+(iout_zero), g the ota bench's Iout-Vin sweep less its value at zero, which carries the channel's own
+dV, and t(c) the tail at code c against code 12. Cp is the rest of the ramp node (wire load, the OTAs'
+cout, the comparator's cin_ff and the switches' junctions), go the OTAs' output conductance, L(v) the
+current that the switches and the comparator draw from r, and trip the comparator's trip error at the
+ramp's slope (the mean of the comparator bench's delay_mv). r is held at t0 while CR is flipped, so Cp
+loses its share of the first half. With go = L = 0 the ramp is Q1 CR / C^2 + Q2 / C, Q1 and Q2 the
+two halves' charges.
 """
 import argparse
 import csv
@@ -40,20 +46,25 @@ NOMINAL_CODE = 12
 BITS = 5
 CLOCK_HZ = 4096.0
 HALF_RAMP_CLOCKS = 16
-REPLICA = ("xo1", "xo2", "xo3", "xo4")
+RK4_STEPS = 16
 TARGETS = (8.0, 12.0)
 TOLERANCE = 0.10
+YIELD_TARGET = 99.7
 
 # sampled rows of tools/sweep.toml and the bench figure that each one holds
 SAMPLED = {
-    "ota": ("gm10_ns", "gout_ps", "offset_mv", "tail_pa"),
+    "ota": ("gm10_ns", "gout_ps", "tail_pa", "step_pos_pa", "step_neg_pa", "iout_zero"),
     "bias": ("tail_pa", "divide0", "divide12", "divide31"),
     "dac": ("i0_na", "i12_na", "i31_na"),
     "ladder": ("dv_mv", "vth_mv"),
-    "comparator": ("offset_mv", "delay_mv"),
+    "comparator": ("offset_mv", "delay_mv", "cin_ff", "ileak_far_pa", "ileak_high_pa", "ileak_low_pa"),
 }
-# benches with a nominal run; the comparator's nominal trip error is the mean of its samples
-NOMINAL_RUNS = ("ota", "bias", "dac", "ladder")
+# benches with a nominal run; the comparator's nominal figures are the means of its samples
+NOMINAL_RUNS = ("ota", "bias", "dac", "ladder", "switches")
+# where the benches hold r against t0 (the comparator's inp sits 150 mV below t0)
+SWITCH_LEAKS = {"leak_r_low_pa": -0.15, "leak_r_mid_pa": -0.075, "leak_r_up_pa": 0.075}
+SWITCH_CAPS = ("c_r_low_ff", "c_r_mid_ff", "c_r_up_ff")
+COMPARATOR_LEAKS = {"ileak_low_pa": -0.2, "ileak_high_pa": -0.1, "ileak_far_pa": 0.0}
 MINIMUM_SAMPLES = 3
 
 
@@ -65,6 +76,18 @@ class SweepError(ValueError):
 # reading the sample runs
 
 
+def values_table(path, missing):
+    """Rows of a signoff values.csv after its header check; missing says what an absent file lacks."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no such file ({missing})")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0][:3] != ["row", "where", "value"]:
+        raise SweepError(f"{path}: not a signoff values table")
+    return rows
+
+
 def read_values(path, corner):
     """Nominal value and mismatch samples of every sweep row at one corner, from signoff's values.csv.
 
@@ -72,13 +95,7 @@ def read_values(path, corner):
     (bench, figure) to the sample values in sample order. Rows other than ours are skipped; any of
     ours that is garbled, missing or short of samples raises.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: no such file (run the sample benches first)")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0][:3] != ["row", "where", "value"]:
-        raise SweepError(f"{path}: not a signoff values table")
+    rows = values_table(path, "run the sample benches first")
     nominal, numbered = {}, {}
     for number, row in enumerate(rows[1:], start=2):
         if not row or not row[0].startswith("sweep_"):
@@ -151,14 +168,20 @@ def cap_sigma(kit_models):
 
 
 def replica_netlist(text, kit):
-    """CR and the wire load on the ramp node r, from hubal_replica's SPICE text."""
+    """CR, its area, the wire load on the ramp node r and the number of OTAs driving r, from
+    hubal_replica's SPICE text."""
     match = re.search(r"^\.subckt\s+hubal_replica\b(.*?)^\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
     if not match:
         raise SweepError("no hubal_replica subcircuit")
-    cr, area, wire = None, None, 0.0
+    cr, area, wire, otas = None, None, 0.0, 0
     for line in match.group(1).splitlines():
         words = line.split()
         if len(words) < 4 or words[0].startswith("*"):
+            continue
+        if words[-1] == "hubal_ota":
+            if words[3].lower() != "r":
+                raise SweepError(f"{words[0]}: a replica OTA whose output is not r")
+            otas += 1
             continue
         params = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
         if words[3] == "cap_cmim":
@@ -170,7 +193,9 @@ def replica_netlist(text, kit):
             wire += hubal.value(params["c"]) * kit.wire
     if cr is None:
         raise SweepError("no CR in hubal_replica")
-    return cr, area, wire
+    if otas == 0:
+        raise SweepError("no OTA drives r in hubal_replica")
+    return cr, area, wire, otas
 
 
 # ---------------------------------------------------------------------------------------------
@@ -196,13 +221,25 @@ def relative(samples):
 
 
 @dataclass(frozen=True)
+class Leak:
+    """Current that a block draws from r, piecewise linear in r against t0 and flat beyond its points."""
+    volts: tuple
+    amps: tuple
+
+    def __call__(self, v):
+        return np.interp(v, self.volts, self.amps)
+
+
+@dataclass(frozen=True)
 class Blocks:
     """Everything the sweep draws from at one corner, in SI units."""
     filter: hubal.Filter          # nominal, every position the ota bench's OTA
     curve: tuple                  # (vdiff, iout) of the nominal OTA
     ota_gm: float                 # relative sigma of an OTA's own gm
     ota_go: Spread
-    ota_offset: Spread
+    step: tuple                   # (S+, S-, Z) of the nominal OTA at the ota bench's dV
+    step_cov: tuple               # their covariance over the samples, each at the nominal tail
+    step_dv: float                # the ota bench's dV
     chain: float                  # relative sigma of the tail from bias and DAC
     dac_low: Spread               # Itune(0) / Itune(12)
     dac_high: Spread              # Itune(31) / Itune(12)
@@ -210,19 +247,40 @@ class Blocks:
     divide_high: Spread           # the same at code 31
     dv: Spread
     vth: Spread
-    trip: Spread
+    trip: Spread                  # at the ramp's slope, offset included
+    comparator_offset: Spread     # static, for the table only
     cr: Spread
-    cp: float
+    replicas: int                 # OTAs on r
+    ip_tail: float                # the IP's tail at code 12 against the ota bench's
+    ota_tail: float               # the ota bench's tail
+    cp: dict                      # rest of the ramp node by part
+    leak_switches: Leak
+    leak_comparator: Leak
+
+    @property
+    def cp_total(self):
+        return sum(self.cp.values())
 
 
-def load_corner(spec, corner, kit_models=None):
-    """Blocks at one corner from a signoff output folder of tools/sweep.toml (its spec/ folder)."""
+def step_samples(samples):
+    """(S+, S-, Z) of every ota sample, each scaled to the mean tail so that the bias chain's part
+    stays out of it."""
+    tails = np.array(samples["ota", "tail_pa"])
+    rows = np.array([samples["ota", "step_pos_pa"], samples["ota", "step_neg_pa"],
+                     np.array(samples["ota", "iout_zero"]) * 1e12]) * 1e-12
+    return rows * (np.mean(tails) / tails)
+
+
+def load_corner(spec, corner, kit_models=None, ip_tail=1.0):
+    """Blocks at one corner from a signoff output folder of tools/sweep.toml (its spec/ folder), with
+    ip_tail the IP's tail at code 12 against the ota bench's."""
     spec = Path(spec)
     nominal, samples = read_values(spec / "values.csv", corner)
 
     ota_run = run_folder(spec, "ota", corner)
     ota_log = (ota_run / "run.log").read_text()
     ota = hubal.ota_from_log(ota_log)
+    step = hubal.printed(ota_log, "dv_mv", "step_pos_pa", "step_neg_pa", "iout_zero", "tail_pa")
     deck = (ota_run / "run.sp").read_text()
     found = re.search(r"^\.lib\s+(\S*cornerCAP\.lib)\s", deck, re.MULTILINE | re.IGNORECASE)
     if not found:
@@ -231,7 +289,7 @@ def load_corner(spec, corner, kit_models=None):
     kit = hubal.kit_capacitors(deck, kit_models)
     caps, otas = hubal.filter_netlist((ROOT / "spice" / "hubal_filter.sp").read_text(), kit)
     hubal.check_wiring(otas)
-    cr, area, wire = replica_netlist((ROOT / "spice" / "hubal_replica.sp").read_text(), kit)
+    cr, area, wire, replicas = replica_netlist((ROOT / "spice" / "hubal_replica.sp").read_text(), kit)
 
     bias = hubal.printed((run_folder(spec, "bias", corner) / "run.log").read_text(),
                          "divide0", "divide12", "divide31")
@@ -239,18 +297,26 @@ def load_corner(spec, corner, kit_models=None):
     divide_high = [high / mid for high, mid in zip(samples["bias", "divide31"], samples["bias", "divide12"])]
     dac = hubal.printed((run_folder(spec, "dac", corner) / "run.log").read_text(), "i0_na", "i12_na", "i31_na")
     ladder = hubal.printed((run_folder(spec, "ladder", corner) / "run.log").read_text(), "dv_mv", "vth_mv")
+    switches = hubal.printed((run_folder(spec, "switches", corner) / "run.log").read_text(),
+                             *SWITCH_LEAKS, *SWITCH_CAPS)
 
     own_gm = [gm / tail for gm, tail in zip(samples["ota", "gm10_ns"], samples["ota", "tail_pa"])]
     dac_low = [low / mid for low, mid in zip(samples["dac", "i0_na"], samples["dac", "i12_na"])]
     dac_high = [high / mid for high, mid in zip(samples["dac", "i31_na"], samples["dac", "i12_na"])]
-    offset = np.array(samples["comparator", "offset_mv"]) * 1e-3
     trip = np.array(samples["comparator", "delay_mv"]) * 1e-3
+    offset = np.array(samples["comparator", "offset_mv"]) * 1e-3
+
+    def mean(bench, figure):
+        return float(np.mean(samples[bench, figure]))
+
     return Blocks(
         filter=hubal.Filter.uniform(ota, caps),
         curve=read_curve(ota_run / "ota_sweep.txt"),
         ota_gm=relative(own_gm),
         ota_go=spread(ota.go, np.array(samples["ota", "gout_ps"]) * 1e-12),
-        ota_offset=spread(ota.offset, np.array(samples["ota", "offset_mv"]) * 1e-3),
+        step=(step["step_pos_pa"] * 1e-12, step["step_neg_pa"] * 1e-12, step["iout_zero"]),
+        step_cov=tuple(map(tuple, np.cov(step_samples(samples)))),
+        step_dv=step["dv_mv"] * 1e-3,
         chain=relative(samples["bias", "tail_pa"]),
         dac_low=spread(dac["i0_na"] / dac["i12_na"], dac_low),
         dac_high=spread(dac["i31_na"] / dac["i12_na"], dac_high),
@@ -258,10 +324,17 @@ def load_corner(spec, corner, kit_models=None):
         divide_high=spread(bias["divide31"] / bias["divide12"], divide_high),
         dv=spread(ladder["dv_mv"] * 1e-3, np.array(samples["ladder", "dv_mv"]) * 1e-3),
         vth=spread(ladder["vth_mv"] * 1e-3, np.array(samples["ladder", "vth_mv"]) * 1e-3),
-        # delay_mv and offset_mv come from two instances, and the static one's spread is the cleaner
-        trip=Spread(float(np.mean(trip)), float(np.std(offset, ddof=1)), len(trip)),
+        trip=Spread(float(np.mean(trip)), float(np.std(trip, ddof=1)), len(trip)),
+        comparator_offset=spread(float(np.mean(offset)), offset),
         cr=Spread(cr, cr * cap_sigma(kit_models) / math.sqrt(area), 0),
-        cp=wire + len(REPLICA) * ota.cout,
+        replicas=replicas,
+        ip_tail=ip_tail,
+        ota_tail=step["tail_pa"] * 1e-12,
+        cp={"wire": wire, "OTA outputs": replicas * ota.cout, "comparator input": mean("comparator", "cin_ff") * 1e-15,
+            "switches": float(np.mean([switches[name] for name in SWITCH_CAPS])) * 1e-15},
+        leak_switches=Leak(tuple(SWITCH_LEAKS.values()), tuple(switches[name] * 1e-12 for name in SWITCH_LEAKS)),
+        leak_comparator=Leak(tuple(COMPARATOR_LEAKS.values()),
+                             tuple(mean("comparator", name) * 1e-12 for name in COMPARATOR_LEAKS)),
     )
 
 
@@ -273,8 +346,7 @@ def load_corner(spec, corner, kit_models=None):
 class Channel:
     filter_gm: tuple      # own gm factor of each filter OTA, in WIRING order
     filter_go: tuple
-    replica_gm: tuple     # own gm factor of each replica OTA
-    replica_offset: tuple  # its offset less the nominal one, V
+    replica_steps: tuple  # (S+, S-, Z) of each replica OTA at the nominal tail, A
     chain: float          # tail factor of bias and DAC at code 12
     dac_low: float
     dac_high: float
@@ -288,7 +360,7 @@ class Channel:
 
 def nominal_channel(blocks):
     return Channel(filter_gm=(1.0,) * len(hubal.WIRING), filter_go=(blocks.ota_go.nominal,) * len(hubal.WIRING),
-                   replica_gm=(1.0,) * len(REPLICA), replica_offset=(0.0,) * len(REPLICA), chain=1.0,
+                   replica_steps=(tuple(blocks.step),) * blocks.replicas, chain=1.0,
                    dac_low=blocks.dac_low.nominal, dac_high=blocks.dac_high.nominal,
                    divide_low=blocks.divide_low.nominal, divide_high=blocks.divide_high.nominal, dv=blocks.dv.nominal,
                    vth=blocks.vth.nominal, trip=blocks.trip.nominal, cr=blocks.cr.nominal)
@@ -304,11 +376,11 @@ def draw(blocks, count, seed):
 
     channels = []
     for _ in range(count):
+        steps = rng.multivariate_normal(blocks.step, blocks.step_cov, blocks.replicas)
         channels.append(Channel(
             filter_gm=tuple(rng.normal(1.0, blocks.ota_gm, otas)),
             filter_go=tuple(np.maximum(normal(blocks.ota_go, otas), 0.0)),
-            replica_gm=tuple(rng.normal(1.0, blocks.ota_gm, len(REPLICA))),
-            replica_offset=tuple(rng.normal(0.0, blocks.ota_offset.sigma, len(REPLICA))),
+            replica_steps=tuple(tuple(float(value) for value in row) for row in steps),
             chain=rng.normal(1.0, blocks.chain),
             dac_low=normal(blocks.dac_low), dac_high=normal(blocks.dac_high),
             divide_low=normal(blocks.divide_low), divide_high=normal(blocks.divide_high),
@@ -318,15 +390,14 @@ def draw(blocks, count, seed):
 
 # mismatch that moves the search, by the Blocks fields that carry it
 SEARCH_SOURCES = {
-    "replica OTAs' own gm": ("ota_gm",),
-    "replica OTAs' offset": ("ota_offset",),
+    "replica OTAs' step currents": ("step_cov",),
     "ladder dV": ("dv",),
     "ladder Vth": ("vth",),
     "comparator trip error": ("trip",),
     "CR": ("cr",),
     "bias chain and DAC": ("chain", "dac_low", "dac_high", "divide_low", "divide_high"),
 }
-SPREAD_FIELDS = ("ota_gm", "ota_go", "ota_offset", "chain", "dac_low", "dac_high", "divide_low", "divide_high",
+SPREAD_FIELDS = ("ota_gm", "ota_go", "step_cov", "chain", "dac_low", "dac_high", "divide_low", "divide_high",
                  "dv", "vth", "trip", "cr")
 
 
@@ -337,15 +408,22 @@ def isolated(blocks, fields):
         if name in fields:
             continue
         item = getattr(blocks, name)
-        changes[name] = replace(item, sigma=0.0) if isinstance(item, Spread) else 0.0
+        if isinstance(item, Spread):
+            changes[name] = replace(item, sigma=0.0)
+        elif name == "step_cov":
+            changes[name] = tuple((0.0,) * len(row) for row in item)
+        else:
+            changes[name] = 0.0
     return replace(blocks, **changes)
+
+
+CODES = np.arange(2 ** BITS)
 
 
 def crossing(blocks, channel):
     """The code, as a real number, at which the ramp meets the threshold; the search truncates it."""
-    codes = np.arange(2 ** BITS)
-    ramps = [ramp(blocks, channel, code) for code in codes]
-    return float(np.interp(channel.vth + channel.trip, ramps, codes, left=-0.5, right=2 ** BITS - 0.5))
+    ramps = ramp(blocks, channel, CODES)
+    return float(np.interp(channel.vth + channel.trip, ramps, CODES, left=-0.5, right=2 ** BITS - 0.5))
 
 
 def code_spread(blocks, count, seed):
@@ -362,25 +440,55 @@ def code_spread(blocks, count, seed):
 
 
 def tail(blocks, channel, code):
-    """Tail current at code against the ota bench's at code 12: the chain, the DAC's Itune(code) and
-    the divide-down mirror's ratio at that current."""
+    """Tail current at code against the ota bench's at code 12: the IP's own tail, the chain, the DAC's
+    Itune(code) and the divide-down mirror's ratio at that current."""
     codes = (0, NOMINAL_CODE, 2 ** BITS - 1)
     itune = np.interp(code, codes, (channel.dac_low, 1.0, channel.dac_high))
     divide = np.interp(code, codes, (channel.divide_low, 1.0, channel.divide_high))
-    return channel.chain * float(itune) * float(divide)
+    return blocks.ip_tail * channel.chain * itune * divide
+
+
+def integrate(v, slope, duration, steps=RK4_STEPS):
+    """v after duration of dv/dt = slope(v), classical Runge-Kutta."""
+    h = duration / steps
+    for _ in range(steps):
+        k1 = slope(v)
+        k2 = slope(v + h / 2 * k1)
+        k3 = slope(v + h / 2 * k2)
+        k4 = slope(v + h * k3)
+        v = v + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return v
+
+
+def step_currents(blocks, channel):
+    """Sum over the replica OTAs of the current into r at +dV and out of r at -dV, at code 12."""
+    vdiff, iout = blocks.curve
+    zero = np.interp(0.0, vdiff, iout)
+
+    def fold(v):
+        return np.interp(v, vdiff, iout) - zero
+
+    up = fold(channel.dv) / fold(blocks.step_dv)
+    down = fold(-channel.dv) / fold(-blocks.step_dv)
+    steps = np.array(channel.replica_steps)
+    return float(np.sum(steps[:, 0] * up + steps[:, 2])), float(np.sum(steps[:, 1] * down - steps[:, 2]))
 
 
 def ramp(blocks, channel, code):
-    """Replica ramp in volts at the end of a trial at code."""
-    vdiff, iout = blocks.curve
+    """Replica ramp in volts at the end of a trial at code (a number or an array of codes)."""
     scale = tail(blocks, channel, code)
+    first, second = step_currents(blocks, channel)
+    capacitance = channel.cr + blocks.cp_total
+    conductance = blocks.replicas * blocks.ota_go.nominal
     half = HALF_RAMP_CLOCKS / CLOCK_HZ
-    first = sum(gm * scale * np.interp(channel.dv - offset, vdiff, iout)
-                for gm, offset in zip(channel.replica_gm, channel.replica_offset))
-    second = -sum(gm * scale * np.interp(-channel.dv - offset, vdiff, iout)
-                  for gm, offset in zip(channel.replica_gm, channel.replica_offset))
-    total = channel.cr + blocks.cp
-    return first * half * channel.cr / total ** 2 + second * half / total
+
+    def drawn(v):
+        return conductance * v + blocks.leak_switches(v) + blocks.leak_comparator(v)
+
+    v = integrate(np.zeros_like(scale, dtype=float), lambda v: (first * scale - drawn(v)) / capacitance, half)
+    v = -v * channel.cr / capacitance
+    v = integrate(v, lambda v: (-second * scale - drawn(v)) / capacitance, half)
+    return -v
 
 
 def search(ramp_at, threshold, bits=BITS):
@@ -394,7 +502,8 @@ def search(ramp_at, threshold, bits=BITS):
 
 
 def calibrate(blocks, channel):
-    return search(lambda code: ramp(blocks, channel, code), channel.vth + channel.trip)
+    ramps = ramp(blocks, channel, CODES)
+    return search(lambda code: ramps[code], channel.vth + channel.trip)
 
 
 def channel_filter(blocks, channel, code):
@@ -450,9 +559,29 @@ def summary(results):
                    stats(low), stats(high))
 
 
-def best_code(blocks, channel):
-    found = {code: edges(blocks, channel, code) for code in range(2 ** BITS)}
-    return measure.best_code({code: edge for code, edge in found.items() if edge is not None})
+def best_code(blocks, channel, start=NOMINAL_CODE, known=None):
+    """The code whose edges lie closest to the targets, found in a window of five codes around start
+    that follows the best one, as the calibration bench does; known holds edges already read."""
+    found = dict(known or {})
+    low, high = max(0, start - 2), min(2 ** BITS - 1, start + 2)
+    for _ in range(2 ** BITS):
+        for code in range(low, high + 1):
+            if code not in found:
+                found[code] = edges(blocks, channel, code)
+        window = {code: found[code] for code in range(low, high + 1) if found[code] is not None}
+        if not window:
+            break
+        best = measure.best_code(window)
+        if (best > low or low == 0) and (best < high or high == 2 ** BITS - 1):
+            return best
+        low, high = max(0, best - 2), min(2 ** BITS - 1, best + 2)
+
+    # no readable edges near start, so every code is read
+    every = {code: found[code] if code in found else edges(blocks, channel, code) for code in CODES}
+    readable = {code: edge for code, edge in every.items() if edge is not None}
+    if not readable:
+        raise SweepError("no code gives readable edges")
+    return measure.best_code(readable)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -481,29 +610,174 @@ def reference_mismatch(spec):
 
 
 def reference_codes(spec, corner):
-    """code_cal and code_best that the calibration bench printed at a corner."""
+    """code_cal and code_best that the calibration bench printed at a corner. A run that stopped during
+    its edge runs gives the code of its search's own log and None for the best code."""
     path = Path(spec) / "calibration" / corner / "command.log"
     if not path.is_file():
         raise SweepError(f"{path}: no calibration run at {corner}")
-    found = hubal.printed(path.read_text(), "code_cal", "code_best")
-    return int(found["code_cal"]), int(found["code_best"])
+    try:
+        found = hubal.printed(path.read_text(), "code_cal", "code_best")
+        return int(found["code_cal"]), int(found["code_best"])
+    except hubal.ModelError:
+        search = path.parent / "search.log"
+        if not search.is_file():
+            raise SweepError(f"{path}: no code_cal and no search log at {corner}") from None
+    code = hubal.printed(search.read_text(), "code_cal")["code_cal"]
+    if abs(code - round(code)) > 0.05 or not 0 <= round(code) < 2 ** BITS:
+        raise SweepError(f"{search}: code_cal = {code} is not a code")
+    return round(code), None
 
 
 def reference_model_error(spec, corner):
-    """The model bench's centre error at the ota bench's own tail, in percent."""
+    """The model bench's centre error at the IP's own tail, in percent."""
     path = Path(spec) / "model" / corner / "command.log"
     if not path.is_file():
         raise SweepError(f"{path}: no model bench run at {corner}")
-    return hubal.printed(path.read_text(), "centre_bench_bias_error_pct")["centre_bench_bias_error_pct"]
+    return hubal.printed(path.read_text(), "centre_error_pct")["centre_error_pct"]
+
+
+def reference_tail(spec, corner):
+    """The IP's tail at code 12 against the ota bench's, from the model bench (filter_tail_pa, read at
+    the IP's pbias diode, over ota_tail_pa)."""
+    path = Path(spec) / "model" / corner / "command.log"
+    if not path.is_file():
+        raise SweepError(f"{path}: no model bench run at {corner}")
+    found = hubal.printed(path.read_text(), "filter_tail_pa", "ota_tail_pa")
+    if not found["ota_tail_pa"] > 0 or not found["filter_tail_pa"] > 0:
+        raise SweepError(f"{path}: a tail current that is not positive")
+    return found["filter_tail_pa"] / found["ota_tail_pa"]
+
+
+def replica_ramp(folder, corner):
+    """The replica bench's ramp at code 12 and its two halves, in mV, from a signoff output folder."""
+    path = Path(folder) / "spec" / "replica" / corner / "run.log"
+    if not path.is_file():
+        raise SweepError(f"{path}: no replica bench run at {corner}")
+    found = hubal.printed(path.read_text(), "first_half_mv", "flip_mv", "ramp_mv", "tail_pa")
+    # a stalled bias once gave a first half of twice the current and no second half
+    second = found["ramp_mv"] - found["flip_mv"]
+    if not 0.5 < second / found["first_half_mv"] < 2.0:
+        raise SweepError(f"{path}: halves of {found['first_half_mv']:.1f} and {second:.1f} mV, which is no ramp")
+    return found
+
+
+def model_halves(blocks, channel, code=NOMINAL_CODE):
+    """The model's first half, the ramp just after the flip and the whole ramp at code, in mV."""
+    scale = tail(blocks, channel, code)
+    first, _ = step_currents(blocks, channel)
+    capacitance = channel.cr + blocks.cp_total
+    conductance = blocks.replicas * blocks.ota_go.nominal
+    half = HALF_RAMP_CLOCKS / CLOCK_HZ
+    v = integrate(0.0, lambda v: (first * scale - conductance * v - blocks.leak_switches(v)
+                                  - blocks.leak_comparator(v)) / capacitance, half)
+    return {"first_half_mv": 1e3 * v, "flip_mv": 1e3 * v * channel.cr / capacitance,
+            "ramp_mv": 1e3 * float(ramp(blocks, channel, code)), "tail_pa": 1e12 * blocks.ota_tail * scale}
 
 
 def sigma_interval(sigma, count):
-    """95% interval of a normal population's sigma from count samples (chi-square, 19 or 20 degrees)."""
+    """95% interval of a normal population's sigma from count samples: chi-square quantiles from the
+    table for 19 and 20 degrees, and the Wilson-Hilferty approximation for any other count from 10."""
     quantiles = {19: (8.907, 32.852), 20: (9.591, 34.170)}
-    if count - 1 not in quantiles:
+    degrees = count - 1
+    if degrees in quantiles:
+        low, high = quantiles[degrees]
+    elif count >= 10:
+        low, high = (degrees * (1 - 2 / (9 * degrees) + z * math.sqrt(2 / (9 * degrees))) ** 3 for z in (-1.96, 1.96))
+    else:
         raise SweepError(f"no chi-square quantiles for {count} samples")
-    low, high = quantiles[count - 1]
-    return sigma * math.sqrt((count - 1) / high), sigma * math.sqrt((count - 1) / low)
+    return sigma * math.sqrt(degrees / high), sigma * math.sqrt(degrees / low)
+
+
+def from_any(folders, reader, *args):
+    """reader's answer from the first reference folder that holds what it reads, and that folder."""
+    errors = []
+    for folder in folders:
+        try:
+            return reader(Path(folder) / "spec", *args), folder
+        except (SweepError, hubal.ModelError) as error:
+            errors.append(str(error))
+    raise SweepError("; ".join(errors))
+
+
+# ---------------------------------------------------------------------------------------------
+# transistor Monte Carlo of the calibration bench
+
+MONTECARLO_FIGURES = ("code_error_lsb", "code_cal", "code_best", "low_edge_hz", "high_edge_hz")
+
+
+def read_montecarlo(folder):
+    """Per-sample calibration figures of a signoff output folder, by corner: a list of dicts, one a
+    sample, from its montecarlo_* rows."""
+    folder = Path(folder)
+    path = folder / "spec" / "values.csv"
+    if not folder.is_dir():
+        raise SweepError(f"{folder}: no such Monte Carlo folder")
+    rows = values_table(path, "in the Monte Carlo folder")
+    found = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if not row or not row[0].startswith("montecarlo_"):
+            continue
+        figure = next((name for name in MONTECARLO_FIGURES if row[0].endswith(name)), None)
+        if figure is None:
+            continue
+        if len(row) < 3:
+            raise SweepError(f"{path}:{number}: short row {row}")
+        match = re.fullmatch(r"(\w+) sample (\d+)", row[1])
+        if not match or match.group(1) not in CORNERS:
+            raise SweepError(f"{path}:{number}: {row[0]} at '{row[1]}', not at a corner's sample")
+        try:
+            value = float(row[2])
+        except ValueError:
+            raise SweepError(f"{path}:{number}: {row[0]} = '{row[2]}' is not a number") from None
+        if not math.isfinite(value):
+            raise SweepError(f"{path}:{number}: {row[0]} = {row[2]}")
+        sample = found.setdefault(match.group(1), {}).setdefault(int(match.group(2)), {})
+        if figure in sample:
+            raise SweepError(f"{path}:{number}: {figure} of {row[1]} twice")
+        sample[figure] = value
+    if not found:
+        raise SweepError(f"{path}: no montecarlo rows at any corner's samples")
+
+    result = {}
+    for corner, samples in found.items():
+        if len(samples) < MINIMUM_SAMPLES:
+            raise SweepError(f"{path}: {len(samples)} Monte Carlo samples at {corner}, at least "
+                             f"{MINIMUM_SAMPLES} needed")
+        for index, sample in sorted(samples.items()):
+            missing = [name for name in MONTECARLO_FIGURES if name not in sample]
+            if missing:
+                raise SweepError(f"{path}: {corner} sample {index} has no " + ", ".join(missing))
+            codes = [sample[name] for name in ("code_cal", "code_best", "code_error_lsb")]
+            if any(code != round(code) or not 0 <= code < 2 ** BITS for code in codes):
+                raise SweepError(f"{path}: {corner} sample {index} has a code that is not one of 0 to 31")
+            if sample["code_error_lsb"] != abs(sample["code_cal"] - sample["code_best"]):
+                raise SweepError(f"{path}: {corner} sample {index}: code_error_lsb is not |code_cal - code_best|")
+        result[corner] = [samples[index] for index in sorted(samples)]
+    return result
+
+
+@dataclass(frozen=True)
+class CodeError:
+    count: int
+    mean: float
+    sigma: float
+    low: int
+    high: int
+    within_one: float     # share of channels within 1 LSB of their best code, percent
+    inside: float         # share with both edges inside the tolerance after the search, percent
+
+
+def code_error(errors, after):
+    """Spread of search code less best code, with after the (low, high) edges after the search."""
+    errors = np.asarray(errors, dtype=float)
+    inside = [edge is not None and within(*edge) for edge in after]
+    return CodeError(len(errors), float(np.mean(errors)), float(np.std(errors, ddof=1)), int(errors.min()),
+                     int(errors.max()), 100 * float(np.mean(np.abs(errors) <= 1)), 100 * float(np.mean(inside)))
+
+
+def montecarlo_code_error(samples):
+    return code_error([sample["code_cal"] - sample["code_best"] for sample in samples],
+                      [(sample["low_edge_hz"], sample["high_edge_hz"]) for sample in samples])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -516,14 +790,18 @@ def sweep_corner(blocks, count, seed):
     codes = [calibrate(blocks, channel) for channel in channels]
     before = [edges(blocks, channel, NOMINAL_CODE) for channel in channels]
     after = [edges(blocks, channel, code) for channel, code in zip(channels, codes)]
+    best = [best_code(blocks, channel, code, {code: edge})
+            for channel, code, edge in zip(channels, codes, after)]
     nominal_code = calibrate(blocks, nominal)
     return {
         "nominal_code": nominal_code,
         "nominal_after": edges(blocks, nominal, nominal_code),
-        "nominal_best": best_code(blocks, nominal),
+        "nominal_best": best_code(blocks, nominal, nominal_code),
         "nominal_edges": edges(blocks, nominal, NOMINAL_CODE),
-        "nominal_ramp_mv": ramp(blocks, nominal, NOMINAL_CODE) * 1e3,
+        "nominal_ramp_mv": float(ramp(blocks, nominal, NOMINAL_CODE)) * 1e3,
+        "nominal_crossing": crossing(blocks, nominal),
         "codes": codes,
+        "code_error": code_error(np.array(codes) - np.array(best), after),
         "code_spread": code_spread(blocks, count, seed),
         "before": before,
         "before_summary": summary(before),
@@ -545,40 +823,58 @@ def format_stats(values):
     return " | ".join(f"{value:.3f}" for value in values)
 
 
-def report(results, blocks, reference, command, minutes, seed, count):
+def report(results, blocks, reference, command, minutes, seed, count, montecarlo=None):
     lines = ["<!-- Generated by model/sweep.py (make sweep). Edit the script, not this file. -->",
              "# Model sweeps", ""]
     lines += [
-        f"These figures come from `{command}`. Each corner draws {count} channels with seed {seed} "
-        f"(corner n takes seed {seed} + n), and every channel is judged before the search, at code "
-        f"{NOMINAL_CODE}, and after it, at the code its own search found. A channel is inside when both "
-        f"edges lie within {TOLERANCE:.0%} of {TARGETS[0]:g} and {TARGETS[1]:g} Hz, and a channel "
-        "whose edges can't be read counts as outside.", "",
+        f"These figures come from `{command}`, which runs the behavioural model (model/hubal.py and "
+        f"model/sweep.py). Each corner draws {count} channels with seed {seed} (corner n takes seed "
+        f"{seed} + n), and every channel is judged before the search, at code {NOMINAL_CODE}, and after "
+        f"it, at the code its own search found. A channel is inside when both edges lie within "
+        f"{TOLERANCE:.0%} of {TARGETS[0]:g} and {TARGETS[1]:g} Hz, and a channel whose edges can't be "
+        "read counts as outside. Every transistor figure here (block benches, replica bench and reference "
+        "runs) comes from signoff/hubal.toml's netlists, with the OTA and the DAC extracted from their layout "
+        "and the other cells on their schematics.", "",
         "Each block's spread comes from its own bench on mismatch samples (`tools/sweep.toml`), and its "
         "nominal value from the same bench on nominal models at that corner. An OTA's own gm is its "
         "gm10_ns over the tail that the ota bench reads at the pbias diode, so the bias chain's part is "
         "left out of it and drawn once per channel from the bias bench's tail. The DAC's shape comes from "
         "the dac bench as Itune(0)/Itune(12) and Itune(31)/Itune(12), and the divide-down mirror's ratio "
-        "at codes 0 and 31 against code 12 from the bias bench, each drawn per channel. The replica's OTAs "
-        "follow the ota bench's Iout-Vin curve at their own gm and offset, CR takes the kit's cap_cmim "
-        "mismatch figure, and the rest of the ramp node is the "
-        "replica's wire load and four OTA output capacitances. The comparator's trip error is the "
-        "comparator bench's delay_mv (its offset and delay at the ramp's slope, so a late comparator "
-        "raises the threshold) averaged over its samples, spread by the sigma of its static offset_mv. "
-        "The comparator has no nominal run, so the nominal channel's trip error is the mean of the "
-        "samples and carries its uncertainty (the sigma over the square root of the sample count, in "
-        "the table below). Filter "
-        "capacitors and the OTAs' lag, input admittance and noise stay nominal, and the filter OTAs' "
-        "offsets are left out because they do not move the edges.",
+        "at codes 0 and 31 against code 12 from the bias bench, each drawn per channel.", "",
+        "The replica follows the ramp equation in the docstring of model/sweep.py. Each replica OTA "
+        "carries its own currents at the ladder's step, drawn together from the ota bench's samples of "
+        "step_pos_pa, step_neg_pa and iout_zero (each scaled to the mean tail), so a foot that clips early "
+        "and an offset that is not cancelled by the flip both show. The rest of the ramp node is the "
+        "replica's wire load on r, every replica OTA's cout_ff, the comparator's cin_ff and the switches "
+        "bench's junctions on r. The OTAs' output conductance and the current that the switches and the "
+        "comparator draw from r (the switches bench's leak_r_up_pa, leak_r_mid_pa and leak_r_low_pa, the "
+        "comparator bench's ileak_far_pa, ileak_high_pa and ileak_low_pa, each at its own voltage of r) "
+        "are integrated over both halves. The comparator's trip error is the comparator bench's delay_mv "
+        "(its offset and delay at the ramp's slope, so a late comparator raises the threshold), drawn with "
+        "the mean and sigma of its samples. The comparator has no nominal run, "
+        "so its figures are the means of its samples, and the nominal trip error carries the uncertainty "
+        "given in the table below. Filter capacitors and the OTAs' lag, input admittance and noise stay "
+        "nominal, and the filter OTAs' offsets are left out because they do not move the edges.",
         "", "## Block spread", "",
         "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
 
     def row(name, cell):
         lines.append(f"| {name} | " + " | ".join(cell(blocks[corner]) for corner in CORNERS) + " |")
 
+    def step(index):
+        return lambda b: f"{b.step[index] * 1e12:.3f} pA, sigma {math.sqrt(b.step_cov[index][index]) * 1e12:.3f}"
+
     row("OTA own gm, sigma", lambda b: f"{100 * b.ota_gm:.2f}%")
     row("OTA output conductance", lambda b: f"{b.ota_go.nominal * 1e12:.3f} pS, sigma {b.ota_go.sigma * 1e12:.3f}")
-    row("OTA offset", lambda b: f"{b.ota_offset.nominal * 1e3:.3f} mV, sigma {b.ota_offset.sigma * 1e3:.3f}")
+    row("OTA step, ota bench", lambda b: f"{b.step_dv * 1e3:.3f} mV")
+    row("OTA current at +step (S+)", step(0))
+    row("OTA current at -step (S-)", step(1))
+    row("OTA current at zero input (Z)", step(2))
+    def correlation(b):
+        product = b.step_cov[0][0] * b.step_cov[1][1]
+        return f"{b.step_cov[0][1] / math.sqrt(product):+.2f}" if product > 0 else "none"
+
+    row("correlation of S+ and S-", correlation)
     row("bias chain tail, sigma", lambda b: f"{100 * b.chain:.2f}%")
     row("Itune(0) / Itune(12)", lambda b: f"{b.dac_low.nominal:.4f}, sigma {b.dac_low.sigma:.4f}")
     row("Itune(31) / Itune(12)", lambda b: f"{b.dac_high.nominal:.4f}, sigma {b.dac_high.sigma:.4f}")
@@ -586,42 +882,101 @@ def report(results, blocks, reference, command, minutes, seed, count):
     row("divide ratio, code 31 / code 12", lambda b: f"{b.divide_high.nominal:.4f}, sigma {b.divide_high.sigma:.4f}")
     row("ladder step dV", lambda b: f"{b.dv.nominal * 1e3:.3f} mV, sigma {b.dv.sigma * 1e3:.3f}")
     row("ladder threshold Vth", lambda b: f"{b.vth.nominal * 1e3:.2f} mV, sigma {b.vth.sigma * 1e3:.3f}")
+    row("comparator static offset", lambda b: f"{b.comparator_offset.nominal * 1e3:.3f} mV, "
+        f"sigma {b.comparator_offset.sigma * 1e3:.3f}")
     row("comparator trip error", lambda b: f"{b.trip.nominal * 1e3:.3f} mV, sigma {b.trip.sigma * 1e3:.3f}")
     row("uncertainty of the mean trip error", lambda b: f"{b.trip.sigma / math.sqrt(b.trip.count) * 1e3:.2f} mV")
     row("CR", lambda b: f"{b.cr.nominal * 1e12:.3f} pF, sigma {100 * b.cr.sigma / b.cr.nominal:.3f}%")
-    row("rest of the ramp node", lambda b: f"{b.cp * 1e15:.1f} fF")
-    row("samples (OTA, bias, DAC, ladder / comparator)",
-        lambda b: f"{b.dv.count} / {b.trip.count}")
+    row("replica OTAs on r", lambda b: f"{b.replicas}")
+    for part in next(iter(blocks.values())).cp:
+        row(f"ramp node, {part}", lambda b, part=part: f"{b.cp[part] * 1e15:.1f} fF")
+    row("ramp node, all but CR", lambda b: f"{b.cp_total * 1e15:.1f} fF")
+    for index, volts in enumerate(next(iter(blocks.values())).leak_switches.volts):
+        row(f"switches draw from r at t0 {volts * 1e3:+.0f} mV",
+            lambda b, index=index: f"{b.leak_switches.amps[index] * 1e12:+.3f} pA")
+    for index, volts in enumerate(next(iter(blocks.values())).leak_comparator.volts):
+        row(f"comparator draws from r at t0 {volts * 1e3:+.0f} mV",
+            lambda b, index=index: f"{b.leak_comparator.amps[index] * 1e12:+.3f} pA")
+    row("samples (OTA, bias, DAC, ladder / comparator)", lambda b: f"{b.dv.count} / {b.trip.count}")
 
     lines += ["", "## Where the nominal channel lands", "",
               "The nominal channel has every block at its nominal bench figures. Its search and best code "
-              "are set against the calibration bench's at the same corner, from the reference run.", "",
-              "| Corner | Ramp at code 12 | Threshold | Model search | Model best | Edges at code 12 "
+              "are set against the transistor calibration bench's at the same corner, from the reference "
+              f"run ({reference['calibration_source']}). The crossing is the code, as a real number, at which "
+              "the model's ramp meets the threshold, and the search truncates it.", "",
+              "| Corner | Ramp at code 12 | Threshold | Crossing | Model search | Model best | Edges at code 12 "
               "| Edges after the search | Calibration bench search | Calibration bench best | Search difference |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         result, (code_cal, code_best) = results[corner], reference["codes"][corner]
         threshold = (blocks[corner].vth.nominal + blocks[corner].trip.nominal) * 1e3
         lines.append(f"| {corner} | {result['nominal_ramp_mv']:.1f} mV | {threshold:.1f} mV | "
-                     f"{result['nominal_code']} | {result['nominal_best']} | {pair(result['nominal_edges'])} | "
-                     f"{pair(result['nominal_after'])} | "
-                     f"{code_cal} | {code_best} | {result['nominal_code'] - code_cal:+d} LSB |")
+                     f"{result['nominal_crossing']:.2f} | {result['nominal_code']} | {result['nominal_best']} | "
+                     f"{pair(result['nominal_edges'])} | {pair(result['nominal_after'])} | "
+                     f"{code_cal} | {'not read' if code_best is None else code_best} | "
+                     f"{result['nominal_code'] - code_cal:+d} LSB |")
+    unread = [corner for corner in CORNERS if reference["codes"][corner][1] is None]
+    if unread:
+        lines += ["", "The reference run stopped during its edge runs at " + ", ".join(unread) + ", so its "
+                  "search code there is read from the search's own log and its best code is not known."]
+    misses = [corner for corner in CORNERS if abs(results[corner]["nominal_code"] - reference["codes"][corner][0]) > 1]
+    if misses:
+        lines += ["", "The model's nominal search misses the calibration bench's by more than 1 LSB at "
+                  + ", ".join(misses) + "."]
+    else:
+        lines += ["", "The model's nominal search lies within 1 LSB of the calibration bench's at every corner."]
 
-    lines += ["", "The model leaves out what no block bench measures: the comparator's input capacitance and "
-              "the switches' junctions on the ramp node, charge injection at the end of the reset and the "
-              "flip, and the move of pref between the search and use that the calibration bench reads as "
-              "its tail shift. A difference in the last column is what these add up to, together with the "
+    if "replica" in reference:
+        item = reference["replica"]
+        lines += ["", "The replica bench (benches/replica.sp) runs one trial of the transistor replica, ladder, "
+                  "comparator, bias and DAC at code 12, with the switches driven through kit buffers, and reads "
+                  f"r against t0 at the end of each half ({item['folder']}). The model's ramp is set against it "
+                  "at the same code:", "",
+                  "| Corner | Tail, model | Tail, transistors | First half, model | First half, transistors "
+                  "| After the flip, model | After the flip, transistors | Ramp, model | Ramp, transistors "
+                  "| Ramp difference |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for corner in CORNERS:
+            model, bench = item["model"][corner], item["bench"][corner]
+            per_code = model["ramp_mv"] / (40 + NOMINAL_CODE)
+            lines.append(f"| {corner} | {model['tail_pa']:.2f} pA | {bench['tail_pa']:.2f} pA | "
+                         f"{model['first_half_mv']:.2f} mV | {bench['first_half_mv']:.2f} mV | "
+                         f"{model['flip_mv']:.2f} mV | {bench['flip_mv']:.2f} mV | {model['ramp_mv']:.2f} mV | "
+                         f"{bench['ramp_mv']:.2f} mV | {(model['ramp_mv'] - bench['ramp_mv']) / per_code:+.2f} LSB |")
+        close = [corner for corner in misses
+                 if abs(item["model"][corner]["ramp_mv"] - item["bench"][corner]["ramp_mv"])
+                 < item["model"][corner]["ramp_mv"] / (40 + NOMINAL_CODE)]
+        if close:
+            lines += ["", "At " + ", ".join(close) + " the model's ramp lies within 1 LSB of the transistor replica's, "
+                      "so the miss against the calibration bench lies between the replica on its own and the whole "
+                      "IP in the calibration bench (its tail during the search, the filter on the shared bias lines "
+                      "and the comparator after earlier trials), which no block bench reads."]
+        lines += ["", "An LSB of ramp is the ramp at code 12 over 52, as Itune is (40 + code) units. The two "
+                  "tails are read differently (the model's as a twentieth of the pbias diode's current, the "
+                  "transistors' as a copy of an OTA tail on pbias, as in the calibration bench), so they need not "
+                  "agree exactly. The transistors' after-the-flip figure is read 20 us into the second half."]
+    else:
+        lines += ["", "No replica bench run was given (`--replica`), so the model's ramp is not checked "
+                  "against a transistor trial."]
+
+    lines += ["", "The model still leaves out charge injection at the end of the reset and the flip (the "
+              "switches bench reads about 10 uV of it on 0.2 pF), the leakage of CR's plates during the four "
+              "clocks of the flip, the change of the comparator's input capacitance along the ramp beyond its "
+              "two points, and the move of pref between the search and use that the calibration bench reads "
+              "as its tail shift. A difference in the last column is what these add up to, together with the "
               "uncertainty of the mean trip error.", "",
-              "The filter's tails sit at the ota bench's tail at every code, scaled by the chain, the DAC and "
-              "the divider. In the IP pref also feeds the powered-down comparator, so the filter's tail is "
-              "not quite the ota bench's. The model bench reads the model's centre at the ota bench's tail "
-              "against the transistor filter at code 12 (centre_bench_bias_error_pct):", "",
-              "| Corner | Model centre at the ota bench's tail against the transistors |", "|---|---|"]
+              "Every tail, in the filter and in the replica, sits at the IP's own tail at code 12, which the "
+              "model bench reads at the IP's pbias diode (filter_tail_pa against the ota bench's ota_tail_pa), "
+              "scaled by the chain, the DAC and the divider. The model bench also reads the model's centre at "
+              "that tail against the transistor filter at code 12 (centre_error_pct):", "",
+              "| Corner | IP tail against the ota bench's | Model centre against the transistors |",
+              "|---|---|---|"]
     for corner in CORNERS:
-        lines.append(f"| {corner} | {reference['model'][corner]:+.2f}% |")
+        lines.append(f"| {corner} | {100 * (reference['tail'][corner] - 1):+.2f}% | "
+                     f"{reference['model'][corner]:+.2f}% |")
     for corner in CORNERS:
         code_cal, code_best = reference["codes"][corner]
-        if abs(code_cal - code_best) > 1:
+        if code_best is not None and abs(code_cal - code_best) > 1:
             lines += ["", f"At {corner} the calibration bench's search ends {code_cal - code_best:+d} LSB from "
                       "its own best code, which the model does not reproduce, so its best code is the fairer "
                       "comparison there."]
@@ -635,6 +990,10 @@ def report(results, blocks, reference, command, minutes, seed, count):
         codes = np.array(result["codes"])
         lines.append(f"| {corner} | {before.yield_pct:.1f}% | {after.yield_pct:.1f}% | "
                      f"{before.failed} / {after.failed} | {codes.min()} to {codes.max()}, mean {codes.mean():.2f} |")
+    short = [corner for corner in CORNERS if results[corner]["after_summary"].yield_pct < YIELD_TARGET]
+    lines += ["", f"The product needs at least {YIELD_TARGET}% of channels inside after the search at every "
+              "corner. " + (f"The model falls short of it at {', '.join(short)}." if short
+                            else "The model meets it at every corner.")]
 
     worse = [corner for corner in CORNERS
              if results[corner]["after_summary"].passed < results[corner]["before_summary"].passed]
@@ -647,6 +1006,33 @@ def report(results, blocks, reference, command, minutes, seed, count):
         lines += ["", f"The search lowers the yield at {', '.join(worse)}. The nominal channel's search lands "
                   f"away from the model's own best code ({offsets}), and the search's own spread is set "
                   f"mostly by the {first} and the {second} (What spreads the search, below)."]
+
+    lines += ["", "## Code error", "",
+              "The code error is a channel's search code less its own best code, the code whose larger edge "
+              "error is smallest. The model's figures are over its channels, and the transistor figures over "
+              "the calibration bench's Monte Carlo samples, each sample's search against its own best code.", ""]
+    if montecarlo is None:
+        lines += ["No Monte Carlo folder of the calibration bench was given (`--montecarlo`), so only the "
+                  "model's spread is shown.", ""]
+    else:
+        lines += [f"The Monte Carlo samples come from {montecarlo['folder']}. The interval is the 95% range "
+                  "of the population's sigma for the bench's sample count.", ""]
+    lines += ["| Corner | Source | Channels | Mean | Sigma | Interval of the sigma | Min to max | Within 1 LSB "
+              "| Inside after the search |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        rows = [("model", results[corner]["code_error"], None)]
+        if montecarlo is not None and corner in montecarlo["errors"]:
+            bench = montecarlo["errors"][corner]
+            interval = sigma_interval(bench.sigma, bench.count) if bench.count >= 10 else None
+            rows.append(("transistors", bench, interval))
+        for source, item, interval in rows:
+            span = "" if interval is None else f"{interval[0]:.2f} to {interval[1]:.2f}"
+            lines.append(f"| {corner} | {source} | {item.count} | {item.mean:+.2f} | {item.sigma:.2f} | {span} | "
+                         f"{item.low:+d} to {item.high:+d} | {item.within_one:.1f}% | {item.inside:.1f}% |")
+    if montecarlo is not None:
+        missing = [corner for corner in CORNERS if corner not in montecarlo["errors"]]
+        if missing:
+            lines += ["", "The Monte Carlo folder holds no samples at " + ", ".join(missing) + "."]
 
     lines += ["", "## What spreads the search", "",
               "Each column is the sigma, in LSB, of the code at which a channel's ramp meets its threshold, "
@@ -668,9 +1054,9 @@ def report(results, blocks, reference, command, minutes, seed, count):
 
     check = reference["mismatch"]
     lines += ["", "## Spread before the search against the mismatch bench", "",
-              f"The mismatch bench's {check['count']} samples at typical are set against the model's "
-              f"{count} channels at code {NOMINAL_CODE}, each as its error from the nominal edges. The "
-              "interval is the 95% range of the bench's sigma for its sample count.", "",
+              f"The mismatch bench's {check['count']} samples at typical ({reference['mismatch_source']}) are set "
+              f"against the model's {count} channels at code {NOMINAL_CODE}, each as its error from the nominal "
+              "edges. The interval is the 95% range of the bench's sigma for its sample count.", "",
               "| Edge | Mismatch bench, min to max | Bench sigma | Interval | Model, min to max | Model sigma "
               "| Agree |",
               "|---|---|---|---|---|---|---|"]
@@ -706,22 +1092,34 @@ def mismatch_check(before, nominal_edges, reference_samples):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", required=True, help="folder of the sample runs, one CORNER/ folder each")
-    parser.add_argument("--reference", required=True, help="signoff output folder of a run of signoff/hubal.toml")
+    parser.add_argument("--reference", required=True, nargs="+",
+                        help="signoff output folders of runs of signoff/hubal.toml; each figure comes from the "
+                             "first that holds its bench")
+    parser.add_argument("--montecarlo", help="signoff output folder of Monte Carlo samples of the calibration bench")
+    parser.add_argument("--replica", help="signoff output folder of the replica bench (tools/sweep.toml)")
     parser.add_argument("--out", required=True, help="the Markdown report to write")
     parser.add_argument("--channels", type=int, default=CHANNELS)
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
 
     start = time.monotonic()
-    reference_spec = Path(args.reference) / "spec"
-    reference = {"codes": {corner: reference_codes(reference_spec, corner) for corner in CORNERS},
-                 "model": {corner: reference_model_error(reference_spec, corner) for corner in CORNERS}}
-    mismatch = reference_mismatch(reference_spec)
+    reference = {"codes": {}, "model": {}, "tail": {}}
+    for corner in CORNERS:
+        reference["codes"][corner], calibration = from_any(args.reference, reference_codes, corner)
+        reference["model"][corner], _ = from_any(args.reference, reference_model_error, corner)
+        reference["tail"][corner], _ = from_any(args.reference, reference_tail, corner)
+    reference["calibration_source"] = calibration
+    mismatch, reference["mismatch_source"] = from_any(args.reference, reference_mismatch)
+    montecarlo = None
+    if args.montecarlo is not None:
+        samples = read_montecarlo(args.montecarlo)
+        montecarlo = {"folder": args.montecarlo,
+                      "errors": {corner: montecarlo_code_error(items) for corner, items in samples.items()}}
 
     blocks, results, minutes = {}, {}, {}
     for index, corner in enumerate(CORNERS):
         spec = Path(args.samples) / corner / "spec"
-        blocks[corner] = load_corner(spec, corner)
+        blocks[corner] = load_corner(spec, corner, ip_tail=reference["tail"][corner])
         minutes[corner] = run_minutes(spec)
         results[corner] = sweep_corner(blocks[corner], args.channels, args.seed + index)
         for state in ("before", "after"):
@@ -729,8 +1127,25 @@ def main(argv=None):
             print(f"{corner} {state}: yield {result.yield_pct:.1f}% ({result.passed}/{result.channels}, "
                   f"{result.failed} not read), low {format_stats(result.low)}, high {format_stats(result.high)}")
         code_cal, code_best = reference["codes"][corner]
-        print(f"{corner} nominal channel: search {results[corner]['nominal_code']}, best "
-              f"{results[corner]['nominal_best']}; calibration bench search {code_cal}, best {code_best}")
+        print(f"{corner} nominal channel: crossing {results[corner]['nominal_crossing']:.2f}, search "
+              f"{results[corner]['nominal_code']}, best {results[corner]['nominal_best']}; calibration bench "
+              f"search {code_cal}, best {code_best}")
+        error = results[corner]["code_error"]
+        print(f"{corner} code error: model mean {error.mean:+.2f} sigma {error.sigma:.2f} "
+              f"({error.low:+d} to {error.high:+d})")
+        if montecarlo is not None and corner in montecarlo["errors"]:
+            bench = montecarlo["errors"][corner]
+            print(f"{corner} code error: transistors mean {bench.mean:+.2f} sigma {bench.sigma:.2f} "
+                  f"({bench.low:+d} to {bench.high:+d}, {bench.count} samples)")
+
+    if args.replica is not None:
+        reference["replica"] = {"folder": args.replica,
+                                "bench": {corner: replica_ramp(args.replica, corner) for corner in CORNERS},
+                                "model": {corner: model_halves(blocks[corner], nominal_channel(blocks[corner]))
+                                          for corner in CORNERS}}
+        for corner in CORNERS:
+            bench, model = reference["replica"]["bench"][corner], reference["replica"]["model"][corner]
+            print(f"{corner} ramp at code 12: model {model['ramp_mv']:.2f} mV, replica bench {bench['ramp_mv']:.2f} mV")
 
     typical = results["typical"]
     if typical["nominal_edges"] is None:
@@ -744,8 +1159,14 @@ def main(argv=None):
               f"{'agree' if item['agree'] else 'disagree'}")
 
     minutes["model"] = (time.monotonic() - start) / 60
-    command = f"make sweep SWEEP_REFERENCE={args.reference}"
-    Path(args.out).write_text(report(results, blocks, reference, command, minutes, args.seed, args.channels))
+    command = "make sweep SWEEP_REFERENCE=" + (args.reference[0] if len(args.reference) == 1
+                                               else "'" + " ".join(args.reference) + "'")
+    if args.montecarlo is not None:
+        command += f" SWEEP_MONTECARLO={args.montecarlo}"
+    if args.replica is not None:
+        command += f" SWEEP_REPLICA={args.replica}"
+    Path(args.out).write_text(report(results, blocks, reference, command, minutes, args.seed, args.channels,
+                                     montecarlo))
     print(f"model/sweep.py took {minutes['model']:.1f} min; wrote {args.out}")
 
 
