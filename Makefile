@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := signoff/hubal.toml signoff/hubal_core.toml
 LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all netlist schematics rtl flow layout prerequisites test check signoff sweep clean
+.PHONY: all netlist schematics rtl flow layout prerequisites test check signoff sweep montecarlo clean
 
 all: netlist rtl flow layout
 
@@ -63,14 +63,42 @@ SWEEP_SAMPLES := $(foreach corner,$(SWEEP_CORNERS),$(BUILD)/sweep/$(corner)/spec
 
 $(BUILD)/sweep/%/spec/values.csv: tools/sweep.toml $(NETLISTS) $(LAYOUTS)
 	@mkdir -p $(BUILD)/sweep
-	signoff sim tools/sweep.toml ota bias dac comparator ladder --corner $* -j 2 --out $(BUILD)/sweep/$* \
+	signoff sim tools/sweep.toml ota bias dac comparator ladder switches --corner $* -j 2 --out $(BUILD)/sweep/$* \
 		> $(BUILD)/sweep/$*.log 2>&1 || { tail -20 $(BUILD)/sweep/$*.log; exit 1; }
 
 # a full signoff run of signoff/hubal.toml, for the calibration bench's codes and the mismatch bench's samples
 SWEEP_REFERENCE ?= $(BUILD)/signoff/hubal
 
-sweep: $(SWEEP_SAMPLES)
-	python3 model/sweep.py --samples $(BUILD)/sweep --reference $(SWEEP_REFERENCE) --out doc/sweeps.md
+# a signoff output folder of Monte Carlo samples of the calibration bench, when there is one
+SWEEP_MONTECARLO ?=
+# one transistor trial of the replica at code 12 at each corner, to check the model's ramp
+SWEEP_REPLICA ?= $(BUILD)/replica
+
+$(BUILD)/replica/spec/values.csv: tools/sweep.toml benches/replica.sp $(NETLISTS) $(LAYOUTS)
+	signoff sim tools/sweep.toml replica --corner typical,slow_cold,fast_hot -j 2 --out $(BUILD)/replica \
+		> $(BUILD)/replica.log 2>&1 || { tail -20 $(BUILD)/replica.log; exit 1; }
+
+sweep: $(SWEEP_SAMPLES) $(SWEEP_REPLICA)/spec/values.csv
+	python3 model/sweep.py --samples $(BUILD)/sweep --reference $(SWEEP_REFERENCE) --replica $(SWEEP_REPLICA) \
+		$(if $(SWEEP_MONTECARLO),--montecarlo $(SWEEP_MONTECARLO)) --out doc/sweeps.md
+
+# Transistor Monte Carlo of the search outside CI: the calibration bench on mismatch samples, one run a corner
+MONTECARLO_CORNERS := typical fast_hot
+MONTECARLO_SAMPLES ?= 8
+MONTECARLO_SEED ?= 7
+MONTECARLO_JOBS ?= 2
+MONTECARLO = signoff sim tools/montecarlo.toml calibration --corner $(1) --samples $(MONTECARLO_SAMPLES) \
+	--seed $(MONTECARLO_SEED) -j $(MONTECARLO_JOBS) --out $(BUILD)/montecarlo/$(1)
+
+# A sample whose run stops is listed as a miss in the record, so a failed sim does not stop the target here.
+$(BUILD)/montecarlo/%/spec/values.csv: tools/montecarlo.toml prerequisites
+	@mkdir -p $(BUILD)/montecarlo
+	$(call MONTECARLO,$*) > $(BUILD)/montecarlo/$*.log 2>&1 || tail -20 $(BUILD)/montecarlo/$*.log
+
+montecarlo: $(foreach corner,$(MONTECARLO_CORNERS),$(BUILD)/montecarlo/$(corner)/spec/values.csv)
+	python3 tools/montecarlo.py $(addprefix $(BUILD)/montecarlo/,$(MONTECARLO_CORNERS)) \
+		--samples $(MONTECARLO_SAMPLES) --command "$(call MONTECARLO,CORNER) for CORNER in $(MONTECARLO_CORNERS)" \
+		--out doc/montecarlo.md
 
 clean:
 	rm -rf $(BUILD)
