@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation, and the first whole
 circuit was reviewed once more by rerunning its benches. Each finding below is a case that fails, with
 its severity, what the design does about it and the bench or run that covers it. Findings R1 to R10
-come from the first review of the plan, C1 to C3 from the second, and F1 to F10 from the review of the
-first circuit. Where a case is still open, it is listed in signoff/pending.
+come from the first review of the plan, C1 to C3 from the second, F1 to F10 from the review of the
+first circuit, and S1 to S8 from the review of the signed-off design. Where a case is still open, it is
+listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -194,4 +195,68 @@ first circuit. Where a case is still open, it is listed in signoff/pending.
      - stability requirement
      - CC 0.6 pF, follower MF and a 2 nA pull-down sized with the new sinks; 71.7 to 74.8 deg.
      - ``stability`` opens the loop at MF's gate with fourteen OTAs on nbias, under the same row.
+   * - S1
+     - Over eight mismatch samples at typical the search ended 0 to 4 LSB from the code that best sets
+       each sample's edges, and moved edges from about 3% to 8% off in the large misses.
+     - the main figure holds for the nominal channel only
+     - Open. S2 and S3 are its causes (below). The calibration bench now prints, beside the searched and
+       the best code, code_trip (the code at which the ramp meets the threshold, from a line through the
+       five trials' margins), code_centre (the code at which the two edges' errors are equal and
+       opposite) and their difference, which a truncating search needs at +0.5 LSB.
+     - ``make montecarlo`` (doc/montecarlo.md): the calibration bench on 8 fixed-seed mismatch samples at
+       typical and 8 at fast_hot; signoff/pending (search:montecarlo_sigma).
+   * - S2
+     - The replica's 15 mV step asks about 20 pA of each OTA, about 60% of its fold's clip, and the
+       compression then follows each OTA's own foot (one of eight samples at 70% of a 20 pA clip).
+     - search error over mismatch and supply
+     - Not landed. The ota bench now reads the step from the ladder and prints step_clip_pct; the row
+       replica_step_clip holds it to 40%. Eight OTAs at a 7.5 mV step met it at every corner and
+       crossing (23 to 40%), but none of three ways of idling the ladder kept both the search's tail
+       and the operating points right (doc/failures, replica of eight OTAs at a 7.5 mV step).
+     - ``ota`` at every corner under replica_step_clip, listed in signoff/pending.
+   * - S3
+     - The comparator's mirror of about 3 um2 gives about 3 mV of trip error sigma, near one LSB.
+     - search error over mismatch
+     - Open after three recorded attempts. A mirror of two 0.3u/60u units a side gave 1.47 mV but stalled
+       the whole-IP search at ff 0 C. The comparator bench now prints trip_mv and the input capacitance
+       on the ramp node.
+     - ``comparator`` on mismatch samples (signoff prints the sigma); signoff/pending
+       (search:comparator_trip_sigma).
+   * - S4
+     - The model's search misses the transistors' by 2 to 4 LSB and gives every replica OTA the nominal
+       Iout-Vin curve.
+     - the 1000-channel yield is not a prediction
+     - model/sweep.py now integrates the ramp with each replica OTA's own currents at the step, the
+       OTAs' output conductance and the ramp node's capacitance and leakage from the comparator and
+       switches benches, and takes the comparator's trip spread from delay_mv. Against a transistor run
+       of the eight-OTA replica it came within 1 LSB at typical and fast_hot and 2 LSB low at slow_cold;
+       it was not rerun on the landed replica.
+     - ``make sweep`` (doc/sweeps.md), with the Monte Carlo samples beside it; signoff/pending
+       (model:search_agreement, model:yield_after_search).
+   * - S5
+     - At ff 70 C the replica's switches passed about 2.2 nA into nbias while calibrating, against the
+       loop's 2 nA pull-down.
+     - search at fast_hot, filter bias after a code change
+     - Open after one recorded attempt. The figure summed four bench instances; each one's 0.55 nA is
+       the off leakage of the sink-line pull-down MND. Eight 0.15u/0.13u halo segments cut it to 15 pA,
+       but cost the planted damping fault its operating point at ss, so MND is as before (doc/failures,
+       replica sink pull-down leaked from nbias). The switches bench now gives each instance its own
+       source.
+     - ``switches`` at every corner under replica_nbias_load (at most 200 pA; 539 pA at fast_hot, in
+       signoff/pending); ``calibration`` prints nbias_search_mv and nbias_shift_mv.
+   * - S6
+     - Phase margin, noise and code error stand at their limits at some corners and crossings.
+     - no margin inside the ranges
+     - Not built yet; the next piece of work.
+     - The rows as they stand.
+   * - S7
+     - One signoff run's benches take about 11700 CPU seconds, about 98 minutes on two cores.
+     - CI near its time limit on a 2-core machine
+     - Not built yet; the next piece of work. The README records the benches' CPU time of the full CI run.
+     - README.
+   * - S8
+     - The drawn OTA cannot be abutted, and the devices that set gm against the DAC are not drawn.
+     - drawn channel
+     - Not built yet, with the drawn channel.
+     - none yet
 

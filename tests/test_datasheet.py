@@ -61,3 +61,17 @@ def test_wrong_header_fails(tmp_path):
 
 def test_row_without_limits_is_printed():
     assert datasheet.status(8.4, {"name": "low_edge_untrimmed", "stretch": True}) == "printed"
+
+
+def test_readme_table_goes_between_its_markers():
+    text = f"# Hubal\n\nintro\n\n{datasheet.README_BEGIN}\nold table\n{datasheet.README_END}\n\n## Use\n"
+    result = datasheet.readme_with(text, "| new | table |")
+    assert result == (f"# Hubal\n\nintro\n\n{datasheet.README_BEGIN}\n| new | table |\n{datasheet.README_END}"
+                      "\n\n## Use\n")
+
+
+@pytest.mark.parametrize("text", ["no markers", f"{datasheet.README_END}\nx\n{datasheet.README_BEGIN}",
+                                  f"{datasheet.README_BEGIN}\nx\n{datasheet.README_BEGIN}\n{datasheet.README_END}"])
+def test_readme_without_its_markers_in_order_fails(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.readme_with(text, "table")

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders of a signoff run of signoff/hubal.toml.
 
-The response and the output noise density come from the noise bench (code 12, before calibration), the
-code trajectory and the tuned tail current from the top bench's search at typical, and the replica's
-ramp in each trial from the calibration bench's search at fast_hot.
-Usage: python3 doc/plots/datasheet_plots.py RUN_SPEC_FOLDER [OUTDIR]
+The response at each corner's calibrated code and at code 12 comes from the calibration bench's edge runs,
+the output noise density from the noise bench (code 12), the code trajectory and the tuned tail current
+from the top bench's search at typical, the replica's ramp in each trial from the calibration bench's
+search at fast_hot, and the search's spread over mismatch from the Monte Carlo folder of make montecarlo.
+Usage: python3 doc/plots/datasheet_plots.py RUN_SPEC_FOLDER OUTDIR MONTECARLO_FOLDER...
 """
+import csv
+import re
 import sys
 from pathlib import Path
 
@@ -18,17 +21,55 @@ CORNERS = ["typical", "slow_cold", "fast_hot"]
 ROOT = Path(__file__).resolve().parents[2]
 
 
+def printed(path, name):
+    found = re.search(rf"^{name} = (\S+)$", Path(path).read_text(), re.MULTILINE)
+    if not found:
+        raise SystemExit(f"{path}: no {name}")
+    return float(found.group(1))
+
+
 def response(spec):
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        data = np.loadtxt(spec / "noise" / corner / "response.txt")
-        axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=corner)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        folder = spec / "calibration" / corner
+        code = round(printed(folder / "command.log", "code_cal"))
+        for shown, style, label in ((code, "-", f"{corner}, code {code}"), (12, ":", f"{corner}, code 12")):
+            # wrdata pairs: frequency with the highpass section, frequency with the lowpass section
+            data = np.loadtxt(folder / f"code_{shown}.txt")
+            axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1] * data[:, 3]), style, color=colour, label=label)
+    axes.axvline(8, color="grey", linewidth=0.6)
+    axes.axvline(12, color="grey", linewidth=0.6)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("vout / vd (dB)")
     axes.set_ylim(-40, 5)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    axes.set_title("Response at code 12, before calibration")
+    axes.legend(fontsize=7)
+    axes.set_title("Response after calibration (solid) and at code 12 (dotted)")
+    figure.tight_layout()
+    return figure
+
+
+def montecarlo(folders):
+    offsets = {}
+    for folder in folders:
+        with (Path(folder) / "spec" / "values.csv").open(newline="") as handle:
+            for row in csv.reader(handle):
+                match = row and row[0] == "montecarlo_trip_offset_lsb" and re.fullmatch(r"(\w+) sample \d+", row[1])
+                if match:
+                    offsets.setdefault(match.group(1), []).append(float(row[2]))
+    if not offsets:
+        raise SystemExit(f"{folders}: no Monte Carlo trip offsets")
+    figure, axes = plt.subplots(figsize=(6, 2.8))
+    for index, (corner, values) in enumerate(sorted(offsets.items())):
+        axes.plot(values, [index] * len(values), "o", label=corner)
+    axes.axvline(0.5, color="black", linestyle="--", linewidth=0.8, label="design, +0.5 LSB")
+    axes.axvspan(-0.5, 1.5, color="green", alpha=0.08, label="within one LSB of the best code, comparator aside")
+    axes.set_yticks(range(len(offsets)))
+    axes.set_yticklabels(sorted(offsets))
+    axes.set_xlabel("code where the ramp meets tth, less the centring code (LSB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("Replica ramp over mismatch, transistor samples")
     figure.tight_layout()
     return figure
 
@@ -94,11 +135,11 @@ def trials(spec):
 
 
 def main():
-    spec = Path(sys.argv[1])
-    target = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "plots"
-    for name, plot in (("response", response), ("noise_density", noise_density), ("calibration", trajectory),
-                       ("trials", trials)):
-        figure = plot(spec)
+    spec, target, folders = Path(sys.argv[1]), Path(sys.argv[2]), [Path(name) for name in sys.argv[3:]]
+    plots = [("response", response, spec), ("noise_density", noise_density, spec),
+             ("calibration", trajectory, spec), ("trials", trials, spec), ("montecarlo", montecarlo, folders)]
+    for name, plot, source in plots:
+        figure = plot(source)
         figure.savefig(target / f"datasheet_{name}.png", dpi=90)
         plt.close(figure)
 

@@ -62,7 +62,7 @@ The comparator first did not finish at either ss crossing, because its bench tig
 
 ## Replica switches
 
-At ff 70 C the replica's on sink switches (MNB1, MNB2) pass about 2.2 nA from their gates into nbias while calibrating, against a 2 nA pull-down on that line (switches bench, load on nbias while calibrating against after done: -5.5 / 0.0 pA at ss_high_supply, 2236 / -14 pA at ff_low_supply, -0.7 / 0.0 pA at ss_bcs_passives, 2155 / -16 pA at ff_wcs_passives). The sinks set only the fold current and the offset, and the calibration bench's tail copy moves by -0.38% between the search and use at fast_hot.
+At ff 70 C the replica's sink pull-down MND (4 x 0.15u/2u) leaks about 0.55 nA from nbias while calibrating, against a 2 nA pull-down on that line. The first figure of the switches bench, about 2.2 nA at the ff crossings, summed four instances; the bench now gives each instance its own source. A halo stack for MND brought the load to -1.5 pA at ss_high_supply, 6.5 pA at ff_low_supply, -0.3 pA at ss_bcs_passives and -13.6 pA at ff_wcs_passives (`signoff sim tools/crossings.toml switches`, schematic, hand run at commit 24021f3), but was not kept (doc/failures, replica sink pull-down leaked from nbias).
 
 ## Calibration
 

@@ -52,7 +52,9 @@ The whole IP is simulated in ngspice with the OTA and the DAC extracted from the
 
 ## Plots
 
-![Response at code 12](plots/datasheet_response.png)
+![Response after calibration and at code 12](plots/datasheet_response.png)
+
+Each corner's response at the code that its own search found (solid) beside its response at the nominal code 12 (dotted), from the calibration bench's `.ac` runs.
 
 ![Output noise density at code 12](plots/datasheet_noise_density.png)
 
@@ -64,8 +66,12 @@ The code trajectory shows each trial bit set and kept or cleared, and the tail c
 
 In each trial the replica's output rises for 16 clocks, is flipped and falls for 16 more, and the trial bit is cleared when it has crossed the threshold by the last edge. The first trial runs like the later ones, so the replica is up after the 16 warm-up clocks.
 
+![Search over mismatch](plots/datasheet_montecarlo.png)
+
+Each point is one mismatch sample of the whole IP on transistors (doc/montecarlo.md): the code at which its replica's ramp meets the ladder's threshold, less the code that centres its edges. A centred replica puts it at +0.5 LSB. The comparator's own trip error is not in this figure; it is in the searched code, which doc/montecarlo.md lists beside it.
+
 ![Layout of hubal_ota](plots/hubal_ota_layout.png)
 
 ![Layout of hubal_dac](plots/hubal_dac_layout.png)
 
-The plots are made by doc/plots/datasheet_plots.py from the noise, top and calibration benches of the same run, and by doc/plots/layout_png.py from the GDS files.
+The plots are made by doc/plots/datasheet_plots.py from the noise, top and calibration benches of the same run and from the Monte Carlo run of doc/montecarlo.md, and by doc/plots/layout_png.py from the GDS files.

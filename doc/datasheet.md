@@ -49,7 +49,7 @@ The supply current after calibration is dominated by the OTAs' bias and by the l
 
 The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim, and its leakage comes from the routed netlist of the OpenROAD flow in kit cells, held in its done state. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
 
-The figures below are from the full CI run of commit e9c90b5 (.ci/run on a clean clone with an empty HOME, SIGNOFF PASS for hubal and for hubal_core). Each is the worst of the corners or samples that its row names.
+The figures below are from the full CI run of commit 61224d1 (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN for hubal with two rows of the project's own in signoff/pending, SIGNOFF PASS for hubal_core). Each is the worst of the corners or samples that its row names.
 
 | Row | Limit | Unit | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The figures below are from the full CI run of commit e9c90b5 (.ci/run on a clean
 | THD, 20 mVpp differential at 10 Hz, calibrated code held | at most -40 | dB | -55.32 | fast_hot | extracted core | met |
 | Phase margin of the least damped OTA feedback loop with its real load | at least 60 | deg | 60.28 | fast_hot | extracted core | met |
 | Off-switch leakage into the DAC output at 70 C | at most 0.1 | LSB | 0.02512 | fast_hot temp=70 | extracted core | met |
-| Model centre frequency (geometric mean of the edges) against the transistors | -3 to 3 | % | 0.192 | fast_hot | model | met |
+| Model centre frequency (geometric mean of the edges) against the transistors | -3 to 3 | % | 0.199 | fast_hot | model | met |
 | Failed checks of the self-checking bench around the model | at most 0 |  | 0 | typical | RTL in Icarus | met |
 | Checked searches, one for each target code at least | at least 32 |  | 42 | typical | RTL in Icarus | met |
 | Outputs unknown after reset | at most 0 |  | 0 | typical | RTL in Icarus | met |
@@ -87,10 +87,14 @@ The figures below are from the full CI run of commit e9c90b5 (.ci/run on a clean
 | Upper edge after calibration, ff, bcs capacitors, 0 C | 10.8 to 13.2 | Hz | 12.15 | fast_hot temp=0 | extracted core | met |
 | Calibrated code against the best code, ff, bcs capacitors, 0 C | at most 1 | LSB | 1 | fast_hot temp=0 | extracted core | met |
 | Calibration time, ff, bcs capacitors, 0 C | at most 60 | ms | 54.52 | fast_hot temp=0 | extracted core | met |
+| Replica OTA's current at the ladder step against its fold's clip | at most 40 | % | 63.27 | slow_cold | extracted core | missed |
+| Replica switches' load on nbias while calibrating, against the loop's 2 nA pull-down | -200 to 200 | pA | 538.8 | fast_hot | extracted core | missed |
 
 ## Plots
 
-![Response at code 12](plots/datasheet_response.png)
+![Response after calibration and at code 12](plots/datasheet_response.png)
+
+Each corner's response at the code that its own search found (solid) beside its response at the nominal code 12 (dotted), from the calibration bench's `.ac` runs.
 
 ![Output noise density at code 12](plots/datasheet_noise_density.png)
 
@@ -102,8 +106,12 @@ The code trajectory shows each trial bit set and kept or cleared, and the tail c
 
 In each trial the replica's output rises for 16 clocks, is flipped and falls for 16 more, and the trial bit is cleared when it has crossed the threshold by the last edge. The first trial runs like the later ones, so the replica is up after the 16 warm-up clocks.
 
+![Search over mismatch](plots/datasheet_montecarlo.png)
+
+Each point is one mismatch sample of the whole IP on transistors (doc/montecarlo.md): the code at which its replica's ramp meets the ladder's threshold, less the code that centres its edges. A centred replica puts it at +0.5 LSB. The comparator's own trip error is not in this figure; it is in the searched code, which doc/montecarlo.md lists beside it.
+
 ![Layout of hubal_ota](plots/hubal_ota_layout.png)
 
 ![Layout of hubal_dac](plots/hubal_dac_layout.png)
 
-The plots are made by doc/plots/datasheet_plots.py from the noise, top and calibration benches of the same run, and by doc/plots/layout_png.py from the GDS files.
+The plots are made by doc/plots/datasheet_plots.py from the noise, top and calibration benches of the same run and from the Monte Carlo run of doc/montecarlo.md, and by doc/plots/layout_png.py from the GDS files.

@@ -119,7 +119,31 @@ The search at each corner, with the drawn OTA and DAC extracted and CR at 3.75 p
 
 CR was first rescaled from 3.98 pF once the fold and the bias chain had changed (doc/failures, search error with the drawn fold). At slow_cold the search then kept the MSB and cleared every later bit, because nbias came up only 7 ms after the supply ramp and the replica had not recovered by the first trial (doc/failures, first trial of the search at slow_cold). The nbias loop's CC now goes to vdd, and the comparator has its own bias line (Comparator, below). With CR at 3.63 pF the search then landed 2, 1, 1, 0 and 2 LSB below the best code in the order of the table, so CR was raised by 2%. At 3.70 pF it landed 1, 0, 0, 1 and 0 LSB below, and 2 below at ff, 1.08 V and 70 C, because the search truncates; CR is now 3.75 pF, which put every point within one LSB (doc/failures, search two codes low at ff, 1.08 V and 70 C).
 
-The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its stages are cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
+### Centring the search
+
+With v the ramp node against t0, C = CR + Cp the node's capacitance and I the replica OTAs' current at the step, each half of a trial adds I T / C (T = 16 clock periods, 3.906 ms), and the flip shares CR's charge with Cp. The ramp at the decision is
+
+    ramp = 2 N λ g dV T (1 - ε) / Ceff,    2 / Ceff = CR / C^2 + 1 / C
+
+with N replica OTAs, g each one's gm at the trial code, λ = I(dV) / (g dV) from the ota bench (its compression and the offset the swap leaves), and ε = N go T / C the charge that the OTAs' output conductance go takes back over the two halves. The comparator trips at Vth + Vtrip, with Vtrip its offset and delay at the ramp's slope, and since Vth = k dV is a ratio of units of one string the step cancels:
+
+    g_trip = (k / 2) Ceff (1 + Vtrip / Vth) / (N λ T (1 - ε))
+
+The search truncates, keeping the largest code whose ramp stays under the threshold, and the best code is c* rounded, where c* is the code at which the two edges' relative errors are equal and opposite. A centred search therefore trips at g_trip = g(c* + 1/2), which puts the half LSB into the design. Both g and the edges follow the same OTA on the same bias lines, so c* and g(c) can be taken from the filter's edges at neighbouring codes and the ota bench scaled to the IP's tail. For the built replica (N = 4, k = 10, CR 3.75 pF) the CR is still the one fitted to corner runs. The same equation with the figures of a replica of eight OTAs at a 7.5 mV step (k = 20) gave CR = 3.675 pF, and that design, which was not kept, is in doc/failures (replica of eight OTAs at a 7.5 mV step), with the figures that went in.
+
+The calibration bench prints the ramp's centring, so it can be read at every corner. From the five trials' margins (r against tth just before the decision edge) it fits a line against 40 + code and prints code_trip, the code at which the ramp meets the ladder's threshold tth, beside code_centre (c*) and their difference trip_offset_lsb, which a centred replica puts at +0.5. The comparator's offset and delay are not in code_trip (they are in the searched code), so the two figures separate the replica's part of the search error from the comparator's. It also prints nbias while the search holds its final code against nbias after done. In the full CI run of commit 61224d1 (extracted OTA and DAC):
+
+| Point | Code | Best code | code_trip | code_centre | Trip offset | Tail, search against use | nbias, search less use |
+|---|---|---|---|---|---|---|---|
+| typical, 27 C | 11 | 11 | 11.02 | 10.68 | +0.34 LSB | -0.09% | -0.04 mV |
+| slow_cold, 0 C | 11 | 10 | 10.93 | 10.36 | +0.57 LSB | -0.02% | -0.03 mV |
+| fast_hot, 70 C | 16 | 16 | 16.79 | 16.44 | +0.35 LSB | -0.39% | -1.14 mV |
+| ss, wcs, 70 C | 26 | 26 | 25.86 | 26.28 | -0.43 LSB | -0.01% | -0.00 mV |
+| ff, bcs, 0 C | 6 | 5 | 6.07 | 5.13 | +0.95 LSB | -0.38% | -0.19 mV |
+
+The nominal channel's trip offset spreads over 1.4 LSB between the crossings. With the comparator's 0.1 to 0.8 mV of delay at the ramp's slope on top, which adds up to about 0.3 LSB, it lies inside the window of -0.5 to +1.5 LSB in which a truncating search ends within one LSB of its best code, but only 0.07 LSB from its lower end at ss, wcs, 70 C. At fast_hot nbias sits 1.1 mV lower during the search, from the replica's sink pull-down (above).
+
+The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its stages are cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). The pull-down MND (4 x 0.15u/2u) leaks about 0.54 nA from nbias at ff 70 C while calibrating, a quarter of the nbias loop's 2 nA pull-down (switches bench, which now prints the load of one replica's switches, held within 200 pA by the row replica_nbias_load, listed in signoff/pending). A halo stack that cut it to 15 pA cost the planted fault's operating point at ss (doc/failures, replica sink pull-down leaked from nbias). The calibration bench prints nbias while the search holds its final code against nbias after done. An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
 
 ### Comparator
 
@@ -134,11 +158,15 @@ The logic's outputs reach the switches and the DAC through kit buffers, and the 
 
 The comparator has no series stack. The inner nodes of a stack float once it turns off, and at a decision ngspice could not follow them (doc/failures, comparator decisions stalled the transient). The mirror's small area costs offset, which the comparator bench prints with the delay at the replica's ramp slope (150 mV in 16 clock periods). With four units in MB the second stage sat at MN's leakage floor at ff 70 C and the search ended at code 0 (doc/failures, comparator second stage at its leakage floor).
 
-| Corner | Offset | Delay | Supply on | Command |
-|---|---|---|---|---|
-| typical | -0.013 mV | 20.1 us | 9.2 nA | `signoff sim signoff/hubal.toml comparator --corner typical` |
-| slow_cold | 0.032 mV | 20.0 us | 8.0 nA | `signoff sim signoff/hubal.toml comparator --corner slow_cold` |
-| fast_hot | 1.18 mV | 3.7 us | 195 nA | `signoff sim signoff/hubal.toml comparator --corner fast_hot` |
+The bench prints the trip error as well (trip_mv), which is how far the ramp has passed the threshold when the step instance's decision leaves its kit buffer, at the replica's slope. It holds that instance's offset and delay. It also prints the capacitance on inn at 1 kHz with the inn side of the pair on, off and at the reset level (cin_low_ff, cin_high_ff, cin_far_ff). The figures are from the schematic, with `signoff sim signoff/hubal.toml comparator --corner typical,slow_cold,fast_hot`.
+
+| Corner | Offset | Delay | Trip error | Supply on | Supply after done | Input current on inn | Capacitance on inn |
+|---|---|---|---|---|---|---|---|
+| typical | -0.013 mV | 20.1 us | 0.77 mV | 9.2 nA | 1.51 nA | -1.35 to 0.79 pA | 32 to 56 fF |
+| slow_cold | 0.032 mV | 20.0 us | 0.77 mV | 8.0 nA | 1.51 nA | -0.54 to 0.13 pA | 32 to 59 fF |
+| fast_hot | 1.18 mV | 3.7 us | 0.14 mV | 195 nA | 1.66 nA | -2.94 to 5.52 pA | 33 to 49 fF |
+
+Over 8 mismatch samples at typical (`--samples 8 --seed 11`) the offset spreads by 2.25 mV sigma and the trip error by 2.99 mV, about one LSB of the search. Most of it is the mirror's 3 um² a side. A mirror of two 0.3u/60u units a side, with MN as one more unit, halved the spread (trip error sigma 1.45 to 1.50 mV at the three corners), but it tripled the delay and stalled the whole-IP search at ff 0 C (doc/failures, large comparator mirror stalled the search at ff 0 C). MN must have exactly the mirror's unit in any larger mirror, because at ff 70 C a narrow or short NMOS conducts up to twice as much per square as a wide and long one, and the first larger mirror tried switched long before its ramp crossed for that reason (doc/failures, longer comparator mirror). Besides the threshold terms, the kit draws each device's width with 4 nm sigma whatever its length, which is 2.7% of current between the sides of the present mirror.
 
 At fast_hot y does not reach the rail, so the output NOR draws most of the 195 nA while the comparator is on. With pd high the comparator draws the 1.5 nA of its own diode.
 
@@ -265,8 +293,9 @@ The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the l
 ## Known weaknesses
 
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
-- At ff 70 C the replica's on sink switches pass about 2.2 nA into nbias while calibrating (doc/crossings.md), and the filter's tail moves by -0.38% between the search and use at fast_hot.
+- At ff 70 C the replica's sink pull-down leaks about 0.54 nA from nbias while calibrating, and the filter's tail moves by -0.39% between the search and use at fast_hot (calibration bench, full CI run of commit e9c90b5).
+- The search is right for the nominal channel at every corner, but over mismatch its error is set by the comparator's trip error (about 3 mV sigma at typical, schematic) and by the replica OTAs running their 15 mV step at about 60% of their fold's clip, so that the compression follows each OTA's own foot (doc/montecarlo.md, and doc/failures, replica of eight OTAs at a 7.5 mV step, for the attempt at a smaller step).
 - The search truncates, so it can end one code below its best code with nothing else wrong, as at ff, 1.08 V and 70 C (code 17 against 18, doc/crossings.md). CR is set so that the search sits within one LSB of its best code at the five points of the table and the four crossing points run, with no margin for a second LSB.
 - The full CI run took about 27 minutes on 8 cores (CI run of commit c51b564) and 39 minutes for the same decks on a slower machine (CI run of commit e9c90b5), against the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 10 to 12 minutes each on the first machine and 15 to 16 on the second, and no faster deck has run through the replica's power-up at ss (doc/failures, faster search transient stopped at the replica power-up).
 - Noise at fast_hot (96.7 uVrms) and the highpass loop's margin there (60.3 deg) are within 4% and 0.5% of their limits.
-- The comparator's input pair is small (4u/4u) to keep gate current off the ramp node, and its mirror has no stack, so its offset is larger than planned.
+- The comparator's trip error spreads by about 3 mV sigma at typical, one LSB of the search, mostly from its mirror, which has no stack. Its 4u/4u input pair is kept small for the gate current on the ramp node.
