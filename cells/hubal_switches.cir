@@ -39,4 +39,6 @@ MSB1P rb swpn t1 vdd pmos w=0.15u l=0.13u ; pairs with MSB1N
 MNB1 nbr pdn nm vss nmos w=0.15u l=0.13u stack=4 ; NMOS pass, as nbias sits too close to vss for a PMOS. Short, as a long one tunnels nA from its gate into nbias
 MNB2 nm pdn nbias vss nmos w=0.15u l=0.13u ; sees negative Vgs when off and sets the leakage into nbias
 MNM nm pdn vdd vdd pmos w=0.15u l=10u stack=2 ; lifts nm with pd high, so MNB2 is held off by nbias itself rather than at zero Vgs
-MND nbr pd vss vss nmos w=0.15u l=2u stack=4 ; pull-down with pd high, short because an on NMOS of 10u tunnels nA from its gate and lifts nbr
+MND nbr pd nd vss nmos w=0.15u l=2u stack=3 ; pull-down with pd high, with MNE four segments as before: short, because an on NMOS of 10u tunnels nA from its gate and lifts nbr. With pd low nd sits at vdd, so nbr is its low end and its Vgs is -V(nbr), not zero
+MNE nd pd vss vss nmos w=0.15u l=2u ; foot of the pull-down; with pd low it leaks from vdd through MNP, not from nbias
+MNP nd pd vdd vdd pmos w=0.15u l=10u stack=2 ; lifts nd to vdd with pd low, as MNM lifts nm; long, as MNM, to keep its off leakage small with pd high
