@@ -76,8 +76,9 @@ xbcm cmp cmpa vdd 0 sg13g2_buf_1
 save v(r) v(t0) v(tth) v(cmp) v(vdd) i(vtail)
 * Control lines take no parameters: the times are 2 us before the settle and before the decision at
 * 4 ms and 41 periods, and 20 us after the flip. The run stops 1 us before the decision, as the reset
-* edge there stalled the step at slow_cold. Steps stay under 10 us, as in the calibration bench.
-tran 1u 14.008765625m 0 10u
+* edge there stalled the step at slow_cold. Steps stay under 5 us: with the replica's sink pull-down
+* foot on MNP the supply ramp at slow_cold stopped at iref with 10 us, as in the calibration bench.
+tran 1u 14.008765625m 0 5u
 meas tran first_r find v(r) at=9.124953125m
 meas tran first_t0 find v(t0) at=9.124953125m
 meas tran flip_r find v(r) at=10.123515625m

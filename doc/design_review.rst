@@ -237,13 +237,15 @@ listed in signoff/pending.
      - At ff 70 C the replica's switches passed about 2.2 nA into nbias while calibrating, against the
        loop's 2 nA pull-down.
      - search at fast_hot, filter bias after a code change
-     - Open after one recorded attempt. The figure summed four bench instances; each one's 0.55 nA is
-       the off leakage of the sink-line pull-down MND. Eight 0.15u/0.13u halo segments cut it to 15 pA,
-       but cost the planted damping fault its operating point at ss, so MND is as before (doc/failures,
-       replica sink pull-down leaked from nbias). The switches bench now gives each instance its own
-       source.
-     - ``switches`` at every corner under replica_nbias_load (at most 200 pA; 539 pA at fast_hot, in
-       signoff/pending); ``calibration`` prints nbias_search_mv and nbias_shift_mv.
+     - Fixed at the third attempt. The figure summed four bench instances; each one's 0.55 nA was the
+       off leakage of the sink-line pull-down MND. MND's foot is now lifted to vdd while calibrating, so
+       nbr is the low end of its off stack: -61 pA at fast_hot and at most 61 pA at every crossing. A halo
+       stack and MND's source on pdn each lost the planted damping fault's operating point at ss
+       (doc/failures, replica sink pull-down leaked from nbias). With it, nbias moves by 0.10 mV between
+       the search and use at fast_hot, against 1.14 mV before.
+     - ``switches`` at every corner under replica_nbias_load (at most 200 pA, met);
+       ``calibration`` prints nbias_search_mv and nbias_shift_mv; ``tools/crossings.toml switches``
+       (doc/crossings.md).
    * - S6
      - Phase margin, noise and code error stand at their limits at some corners and crossings.
      - no margin inside the ranges

@@ -29,7 +29,7 @@ import math
 import re
 import sys
 import time
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -122,17 +122,59 @@ def read_values(path, corner):
     missing = [bench for bench in NOMINAL_RUNS if bench not in nominal]
     if missing:
         raise SweepError(f"{path}: no nominal run of the " + ", ".join(missing) + f" bench at {corner}")
-    samples = {}
+    samples, left_out = {}, {}
     for bench, figures in SAMPLED.items():
+        found = {figure: numbered.get(f"sweep_{bench}_{figure}", {}) for figure in figures}
+        if not any(found.values()):
+            # signoff gives no value of a row when one of its sample runs fails, so the runs are read
+            found, failed = sample_logs(path.parent, bench, corner, figures)
+            if failed:
+                left_out[bench] = failed
         for figure in figures:
-            found = numbered.get(f"sweep_{bench}_{figure}", {})
-            if len(found) < MINIMUM_SAMPLES:
-                raise SweepError(f"{path}: {len(found)} samples of {bench}.{figure} at {corner}, "
+            numbers = sorted(found[figure])
+            if len(numbers) < MINIMUM_SAMPLES:
+                raise SweepError(f"{path}: {len(numbers)} samples of {bench}.{figure} at {corner}, "
                                  f"at least {MINIMUM_SAMPLES} needed")
-            if sorted(found) != list(range(1, len(found) + 1)):
-                raise SweepError(f"{path}: samples of {bench}.{figure} are not numbered 1 to {len(found)}")
-            samples[bench, figure] = [found[index] for index in sorted(found)]
-    return nominal, samples
+            expected = sorted(set(range(1, len(numbers) + len(left_out.get(bench, {})) + 1))
+                              - set(left_out.get(bench, {})))
+            if numbers != expected:
+                raise SweepError(f"{path}: samples of {bench}.{figure} are not numbered 1 to {len(numbers)}")
+            samples[bench, figure] = [found[figure][index] for index in numbers]
+    return nominal, samples, left_out
+
+
+def sample_logs(spec, bench, corner, figures):
+    """Figures of a bench's sample runs read from their logs (spec/BENCH/CORNER_sample_N/run.log).
+
+    Returns ({figure: {N: value}}, {N: reason}): a run whose log reports an error is left out with
+    its first error line as the reason; a log that lacks a figure, or a missing run, raises.
+    """
+    folders = {}
+    for folder in (Path(spec) / bench).glob(f"{corner}_sample_*"):
+        match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", folder.name)
+        if match:
+            folders[int(match.group(1))] = folder
+    if not folders:
+        raise SweepError(f"{spec}: no sample runs of the {bench} bench at {corner}")
+    if sorted(folders) != list(range(1, len(folders) + 1)):
+        raise SweepError(f"{spec}/{bench}: sample runs at {corner} are not numbered 1 to {len(folders)}")
+    found, failed = {figure: {} for figure in figures}, {}
+    for number, folder in sorted(folders.items()):
+        log = folder / "run.log"
+        if not log.is_file():
+            raise SweepError(f"{log}: no such file")
+        text = log.read_text()
+        error = re.search(r"^Error: .*$", text, re.MULTILINE)
+        if error:
+            failed[number] = error.group(0)
+            continue
+        try:
+            values = hubal.printed(text, *figures)
+        except hubal.ModelError as reason:
+            raise SweepError(f"{log}: {reason}") from None
+        for figure, value in values.items():
+            found[figure][number] = value
+    return found, failed
 
 
 def run_folder(spec, bench, corner):
@@ -256,6 +298,7 @@ class Blocks:
     cp: dict                      # rest of the ramp node by part
     leak_switches: Leak
     leak_comparator: Leak
+    left_out: dict = field(default_factory=dict)   # bench -> {sample: reason}, runs that failed
 
     @property
     def cp_total(self):
@@ -275,7 +318,7 @@ def load_corner(spec, corner, kit_models=None, ip_tail=1.0):
     """Blocks at one corner from a signoff output folder of tools/sweep.toml (its spec/ folder), with
     ip_tail the IP's tail at code 12 against the ota bench's."""
     spec = Path(spec)
-    nominal, samples = read_values(spec / "values.csv", corner)
+    nominal, samples, left_out = read_values(spec / "values.csv", corner)
 
     ota_run = run_folder(spec, "ota", corner)
     ota_log = (ota_run / "run.log").read_text()
@@ -335,6 +378,7 @@ def load_corner(spec, corner, kit_models=None, ip_tail=1.0):
         leak_switches=Leak(tuple(SWITCH_LEAKS.values()), tuple(switches[name] * 1e-12 for name in SWITCH_LEAKS)),
         leak_comparator=Leak(tuple(COMPARATOR_LEAKS.values()),
                              tuple(mean("comparator", name) * 1e-12 for name in COMPARATOR_LEAKS)),
+        left_out=left_out,
     )
 
 
@@ -424,6 +468,34 @@ def crossing(blocks, channel):
     """The code, as a real number, at which the ramp meets the threshold; the search truncates it."""
     ramps = ramp(blocks, channel, CODES)
     return float(np.interp(channel.vth + channel.trip, ramps, CODES, left=-0.5, right=2 ** BITS - 0.5))
+
+
+def centre(blocks, channel, near):
+    """The code, as a real number, at which the channel's edges' relative errors are equal and
+    opposite (measure.centre_code), from the model's edges at the five codes around near."""
+    codes = range(max(0, near - 2), min(2 ** BITS - 1, near + 2) + 1)
+    found = {code: edges(blocks, channel, code) for code in codes}
+    if any(edge is None for edge in found.values()):
+        raise SweepError(f"edges not read near code {near}")
+    try:
+        return measure.centre_code(found)
+    except measure.MeasureError as error:
+        raise SweepError(str(error)) from None
+
+
+def centring_cr(blocks, channel, target, iterations=60):
+    """CR at which the channel's ramp meets its threshold at code target: the ramp's equation solved
+    for CR, by bisection. A larger CR slows the ramp and moves the crossing up."""
+    def miss(cr):
+        return crossing(blocks, replace(channel, cr=cr)) - target
+
+    low, high = channel.cr / 2, channel.cr * 2
+    if not miss(low) < 0 < miss(high):
+        raise SweepError(f"no CR between {low * 1e12:.2f} and {high * 1e12:.2f} pF puts the crossing at {target:.2f}")
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        low, high = (middle, high) if miss(middle) < 0 else (low, middle)
+    return (low + high) / 2
 
 
 def code_spread(blocks, count, seed):
@@ -793,7 +865,10 @@ def sweep_corner(blocks, count, seed):
     best = [best_code(blocks, channel, code, {code: edge})
             for channel, code, edge in zip(channels, codes, after)]
     nominal_code = calibrate(blocks, nominal)
+    nominal_centre = centre(blocks, nominal, nominal_code)
     return {
+        "nominal_centre": nominal_centre,
+        "centring_cr": centring_cr(blocks, nominal, nominal_centre + 0.5),
         "nominal_code": nominal_code,
         "nominal_after": edges(blocks, nominal, nominal_code),
         "nominal_best": best_code(blocks, nominal, nominal_code),
@@ -897,24 +972,41 @@ def report(results, blocks, reference, command, minutes, seed, count, montecarlo
     for index, volts in enumerate(next(iter(blocks.values())).leak_comparator.volts):
         row(f"comparator draws from r at t0 {volts * 1e3:+.0f} mV",
             lambda b, index=index: f"{b.leak_comparator.amps[index] * 1e12:+.3f} pA")
-    row("samples (OTA, bias, DAC, ladder / comparator)", lambda b: f"{b.dv.count} / {b.trip.count}")
+    row("samples (OTA / bias / DAC / ladder / comparator)", lambda b: f"{b.ota_go.count} / {b.divide_low.count} / "
+        f"{b.dac_low.count} / {b.dv.count} / {b.trip.count}")
+    failed = [f"the {bench} bench's sample {number} at {corner} ({reason})"
+              for corner in CORNERS for bench, runs in sorted(blocks[corner].left_out.items())
+              for number, reason in sorted(runs.items())]
+    if failed:
+        lines += ["", "Signoff gives no value of a row when one of its sample runs fails, so those benches' samples "
+                  "are read from their run logs, and a run that failed is left out of the spread: "
+                  + "; ".join(failed) + ". A left-out sample is a missed one, not a good one: the spread "
+                  "above leaves it out."]
 
     lines += ["", "## Where the nominal channel lands", "",
               "The nominal channel has every block at its nominal bench figures. Its search and best code "
               "are set against the transistor calibration bench's at the same corner, from the reference "
               f"run ({reference['calibration_source']}). The crossing is the code, as a real number, at which "
               "the model's ramp meets the threshold, and the search truncates it.", "",
-              "| Corner | Ramp at code 12 | Threshold | Crossing | Model search | Model best | Edges at code 12 "
-              "| Edges after the search | Calibration bench search | Calibration bench best | Search difference |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| Corner | Ramp at code 12 | Threshold | Crossing | Model centre | Model search | Model best "
+              "| Edges at code 12 | Edges after the search | Calibration bench search | Calibration bench best "
+              "| Search difference | CR for a crossing at the centre + 1/2 |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         result, (code_cal, code_best) = results[corner], reference["codes"][corner]
         threshold = (blocks[corner].vth.nominal + blocks[corner].trip.nominal) * 1e3
         lines.append(f"| {corner} | {result['nominal_ramp_mv']:.1f} mV | {threshold:.1f} mV | "
-                     f"{result['nominal_crossing']:.2f} | {result['nominal_code']} | {result['nominal_best']} | "
+                     f"{result['nominal_crossing']:.2f} | {result['nominal_centre']:.2f} | "
+                     f"{result['nominal_code']} | {result['nominal_best']} | "
                      f"{pair(result['nominal_edges'])} | {pair(result['nominal_after'])} | "
                      f"{code_cal} | {'not read' if code_best is None else code_best} | "
-                     f"{result['nominal_code'] - code_cal:+d} LSB |")
+                     f"{result['nominal_code'] - code_cal:+d} LSB | "
+                     f"{result['centring_cr'] * blocks[CORNERS[0]].cr.nominal / blocks[corner].cr.nominal * 1e12:.3f} pF |")
+    lines += ["", "The model centre is the code, as a real number, at which the model's two edges are equally and "
+              "oppositely off their targets, and a truncating search ends on the best code when its crossing lies "
+              "half an LSB above it. The last column is the ramp's equation solved for the CR that puts it there, "
+              f"as drawn (at {CORNERS[0]}'s capacitor corner), beside the drawn "
+              f"{blocks[CORNERS[0]].cr.nominal * 1e12:.3f} pF."]
     unread = [corner for corner in CORNERS if reference["codes"][corner][1] is None]
     if unread:
         lines += ["", "The reference run stopped during its edge runs at " + ", ".join(unread) + ", so its "

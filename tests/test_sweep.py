@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -295,7 +296,8 @@ def test_the_best_code_is_found_from_any_start(start):
 
 
 def test_sample_reader_reads_nominal_and_samples():
-    nominal, samples = sweep.read_values(CASES / "values.csv", "typical")
+    nominal, samples, left_out = sweep.read_values(CASES / "values.csv", "typical")
+    assert left_out == {}
     assert nominal["ota"] == pytest.approx(1.37) and nominal["ladder"] == pytest.approx(15.4)
     assert samples["ladder", "dv_mv"] == pytest.approx([15.246, 15.4, 15.708])
     assert samples["comparator", "delay_mv"] == pytest.approx([0.8118, 0.82, 0.8364])
@@ -310,6 +312,32 @@ def test_sample_reader_reads_nominal_and_samples():
 def test_missing_or_garbled_samples_fail(case):
     with pytest.raises(sweep.SweepError):
         sweep.read_values(CASES / case, "typical")
+
+
+def test_a_failed_sample_run_is_left_out_and_named():
+    # signoff gives no ota rows when one sample fails; the reader takes the three good runs' logs
+    nominal, samples, left_out = sweep.read_values(CASES / "failed_sample" / "values.csv", "typical")
+    assert left_out == {"ota": {3: "Error: false operating point"}}
+    assert samples["ota", "gm10_ns"] == pytest.approx([1.3563, 1.37, 1.3974])
+    assert samples["ota", "step_neg_pa"] == pytest.approx([10.4, 10.0, 10.2])
+    assert samples["ota", "iout_zero"] == pytest.approx([-2.1e-12, 1.5e-12, 0.4e-12])
+    assert samples["ladder", "dv_mv"] == pytest.approx([15.246, 15.4, 15.708])
+
+
+@pytest.mark.parametrize("change", ["figure", "run", "short"])
+def test_a_garbled_missing_or_short_sample_run_fails(tmp_path, change):
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "failed_sample", case)
+    if change == "figure":
+        log = case / "ota" / "typical_sample_2" / "run.log"
+        log.write_text(log.read_text().replace("gout_ps", "gout"))
+    elif change == "run":
+        shutil.rmtree(case / "ota" / "typical_sample_2")
+    else:
+        log = case / "ota" / "typical_sample_4" / "run.log"
+        log.write_text(log.read_text() + "Error: false operating point\n")
+    with pytest.raises(sweep.SweepError):
+        sweep.read_values(case / "values.csv", "typical")
 
 
 def test_samples_of_another_corner_fail():
@@ -358,6 +386,22 @@ def test_one_source_at_a_time_keeps_only_its_spread():
 def test_the_crossing_code_lies_between_the_truncated_code_and_the_next():
     blocks = linear_blocks()
     assert sweep.crossing(blocks, channel_landing_at(20, blocks)) == pytest.approx(20.5)
+
+
+def test_the_centring_cr_puts_the_crossing_on_its_target():
+    blocks = linear_blocks()
+    channel = channel_landing_at(20, blocks)
+    assert sweep.centring_cr(blocks, channel, 20.5) == pytest.approx(channel.cr, rel=1e-6)
+    # a crossing one code higher needs a slower ramp, so a larger CR, by about one code's tail
+    higher = sweep.centring_cr(blocks, channel, 21.5)
+    assert 1.0 < higher / channel.cr < 1.1
+    assert sweep.crossing(blocks, replace(channel, cr=higher)) == pytest.approx(21.5, abs=1e-6)
+
+
+def test_a_centring_cr_out_of_reach_fails():
+    blocks = linear_blocks()
+    with pytest.raises(sweep.SweepError):
+        sweep.centring_cr(blocks, channel_landing_at(20, blocks), 40.0)
 
 
 def test_a_reference_run_without_its_benches_fails():

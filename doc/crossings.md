@@ -62,7 +62,13 @@ The comparator first did not finish at either ss crossing, because its bench tig
 
 ## Replica switches
 
-At ff 70 C the replica's sink pull-down MND (4 x 0.15u/2u) leaks about 0.55 nA from nbias while calibrating, against a 2 nA pull-down on that line. The first figure of the switches bench, about 2.2 nA at the ff crossings, summed four instances; the bench now gives each instance its own source. A halo stack for MND brought the load to -1.5 pA at ss_high_supply, 6.5 pA at ff_low_supply, -0.3 pA at ss_bcs_passives and -13.6 pA at ff_wcs_passives (`signoff sim tools/crossings.toml switches`, schematic, hand run at commit 24021f3), but was not kept (doc/failures, replica sink pull-down leaked from nbias).
+The replica's sink pull-down once leaked about 0.55 nA from nbias at ff 70 C while calibrating, against a 2 nA pull-down on that line; the first figure of the switches bench, about 2.2 nA at the ff crossings, summed four instances, and the bench now gives each instance its own source. MND's foot is now lifted to vdd while calibrating, so nbr is the low end of its off stack (Design notes, Calibration). The load on nbias while calibrating, one instance (`signoff sim tools/crossings.toml switches`, schematic, hand run at commit 5d1e27f; negative is into nbias):
+
+| Corner | typical | slow_cold | fast_hot | ss_high_supply | ff_low_supply | ss_bcs_passives | ff_wcs_passives |
+|---|---|---|---|---|---|---|---|
+| Load on nbias | -3.3 pA | -0.3 pA | -61.2 pA | -1.5 pA | -40.8 pA | -0.3 pA | -61.2 pA |
+
+A halo stack and MND's source on pdn were tried first and not kept (doc/failures, replica sink pull-down leaked from nbias).
 
 ## Calibration
 

@@ -131,19 +131,21 @@ with N replica OTAs, g each one's gm at the trial code, λ = I(dV) / (g dV) from
 
 The search truncates, keeping the largest code whose ramp stays under the threshold, and the best code is c* rounded, where c* is the code at which the two edges' relative errors are equal and opposite. A centred search therefore trips at g_trip = g(c* + 1/2), which puts the half LSB into the design. Both g and the edges follow the same OTA on the same bias lines, so c* and g(c) can be taken from the filter's edges at neighbouring codes and the ota bench scaled to the IP's tail. For the built replica (N = 4, k = 10, CR 3.75 pF) the CR is still the one fitted to corner runs. The same equation with the figures of a replica of eight OTAs at a 7.5 mV step (k = 20) gave CR = 3.675 pF, and that design, which was not kept, is in doc/failures (replica of eight OTAs at a 7.5 mV step), with the figures that went in.
 
-The calibration bench prints the ramp's centring, so it can be read at every corner. From the five trials' margins (r against tth just before the decision edge) it fits a line against 40 + code and prints code_trip, the code at which the ramp meets the ladder's threshold tth, beside code_centre (c*) and their difference trip_offset_lsb, which a centred replica puts at +0.5. The comparator's offset and delay are not in code_trip (they are in the searched code), so the two figures separate the replica's part of the search error from the comparator's. It also prints nbias while the search holds its final code against nbias after done. In the full CI run of commit 61224d1 (extracted OTA and DAC):
+The calibration bench prints the ramp's centring, so it can be read at every corner. From the five trials' margins (r against tth just before the decision edge) it fits a line against 40 + code and prints code_trip, the code at which the ramp meets the ladder's threshold tth, beside code_centre (c*) and their difference trip_offset_lsb, which a centred replica puts at +0.5. The comparator's offset and delay are not in code_trip (they are in the searched code), so the two figures separate the replica's part of the search error from the comparator's. It also prints nbias while the search holds its final code against nbias after done. In the full CI run of commit 5d1e27f (extracted OTA and DAC):
 
 | Point | Code | Best code | code_trip | code_centre | Trip offset | Tail, search against use | nbias, search less use |
 |---|---|---|---|---|---|---|---|
-| typical, 27 C | 11 | 11 | 11.02 | 10.68 | +0.34 LSB | -0.09% | -0.04 mV |
-| slow_cold, 0 C | 11 | 10 | 10.93 | 10.36 | +0.57 LSB | -0.02% | -0.03 mV |
-| fast_hot, 70 C | 16 | 16 | 16.79 | 16.44 | +0.35 LSB | -0.39% | -1.14 mV |
-| ss, wcs, 70 C | 26 | 26 | 25.86 | 26.28 | -0.43 LSB | -0.01% | -0.00 mV |
-| ff, bcs, 0 C | 6 | 5 | 6.07 | 5.13 | +0.95 LSB | -0.38% | -0.19 mV |
+| typical, 27 C | 11 | 11 | 11.02 | 10.68 | +0.34 LSB | -0.14% | -0.05 mV |
+| slow_cold, 0 C | 11 | 10 | 10.94 | 10.35 | +0.58 LSB | -0.02% | -0.03 mV |
+| fast_hot, 70 C | 16 | 16 | 16.37 | 16.44 | -0.06 LSB | -0.40% | -0.10 mV |
+| ss, wcs, 70 C | 26 | 26 | 25.87 | 26.29 | -0.42 LSB | -0.01% | +0.00 mV |
+| ff, bcs, 0 C | 6 | 5 | 6.04 | 5.13 | +0.92 LSB | -0.37% | -0.13 mV |
 
-The nominal channel's trip offset spreads over 1.4 LSB between the crossings. With the comparator's 0.1 to 0.8 mV of delay at the ramp's slope on top, which adds up to about 0.3 LSB, it lies inside the window of -0.5 to +1.5 LSB in which a truncating search ends within one LSB of its best code, but only 0.07 LSB from its lower end at ss, wcs, 70 C. At fast_hot nbias sits 1.1 mV lower during the search, from the replica's sink pull-down (above).
+The nominal channel's trip offset spreads over 1.3 LSB between the points. With the comparator's 0.1 to 0.8 mV of delay at the ramp's slope on top, which adds up to about 0.3 LSB, it lies inside the window of -0.5 to +1.5 LSB in which a truncating search ends within one LSB of its best code, but only 0.08 LSB from its lower end at ss, wcs, 70 C. Before the replica's sink pull-down was mended (below), nbias sat 1.14 mV lower during the search at fast_hot and the trip offset there was +0.35 LSB (full CI run of commit 61224d1): the replica's OTAs run their step near their fold's clip 2S - T, so their ramp follows the sink current S, and 1 mV of nbias moved it by 0.4 LSB. The searched codes did not change. The filter's tail still moves by -0.4% between the search and use at fast_hot and ff 0 C with nbias held, so that part comes from another line (pref or pbias), which no bench separates yet.
 
-The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its stages are cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). The pull-down MND (4 x 0.15u/2u) leaks about 0.54 nA from nbias at ff 70 C while calibrating, a quarter of the nbias loop's 2 nA pull-down (switches bench, which now prints the load of one replica's switches, held within 200 pA by the row replica_nbias_load, listed in signoff/pending). A halo stack that cut it to 15 pA cost the planted fault's operating point at ss (doc/failures, replica sink pull-down leaked from nbias). The calibration bench prints nbias while the search holds its final code against nbias after done. An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
+The ramp's equation, solved with the block benches' figures for the CR that puts the nominal channel's crossing half an LSB above its centre, gives 3.79 to 3.82 pF as drawn at the three corners (model/sweep.py, Model sweeps, Where the nominal channel lands), 1.0 to 1.6% above the drawn 3.758 pF. The model's ramp sits about 0.8 LSB above the transistor replica bench's at code 12 at every corner, which is that difference, so the equation does not yet set CR: CR stays at the value fitted to corner runs, listed in signoff/pending (search:centring).
+
+The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its stages are cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). The pull-down is four 0.15u/2u segments in series, three in MND and a foot MNE, as short as an on NMOS can be without tunnelling nA from its gate into nbr. While calibrating, a long PMOS MNP lifts the node between them to vdd, so nbr is the low end of MND's off stack and its Vgs is -V(nbr), as MNM does for the pass switch's inner node. With MND's source at vss it leaked 0.54 nA from nbias at ff 70 C, a quarter of the nbias loop's 2 nA pull-down; now the switches bench prints -61.2 pA at fast_hot, -3.3 pA at typical and -0.3 pA at slow_cold (one replica's switches, full CI run of commit 5d1e27f, schematic), and at most 61 pA at the crossings (doc/crossings.md), under the 200 pA of the row replica_nbias_load. A halo stack and MND's source on pdn also cut the leakage, but each lost the planted damping fault's operating point at ss, which follows every change of the pull-down's path in the done state (doc/failures, replica sink pull-down leaked from nbias). The calibration bench prints nbias while the search holds its final code against nbias after done. An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
 
 ### Comparator
 
@@ -293,7 +295,7 @@ The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the l
 ## Known weaknesses
 
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
-- At ff 70 C the replica's sink pull-down leaks about 0.54 nA from nbias while calibrating, and the filter's tail moves by -0.39% between the search and use at fast_hot (calibration bench, full CI run of commit e9c90b5).
+- The filter's tail moves by -0.4% between the search and use at fast_hot and at ff 0 C, with nbias held within 0.13 mV (calibration bench, full CI run of commit 5d1e27f); the line that moves is not yet found.
 - The search is right for the nominal channel at every corner, but over mismatch its error is set by the comparator's trip error (about 3 mV sigma at typical, schematic) and by the replica OTAs running their 15 mV step at about 60% of their fold's clip, so that the compression follows each OTA's own foot (doc/montecarlo.md, and doc/failures, replica of eight OTAs at a 7.5 mV step, for the attempt at a smaller step).
 - The search truncates, so it can end one code below its best code with nothing else wrong, as at ff, 1.08 V and 70 C (code 17 against 18, doc/crossings.md). CR is set so that the search sits within one LSB of its best code at the five points of the table and the four crossing points run, with no margin for a second LSB.
 - The full CI run took about 27 minutes on 8 cores (CI run of commit c51b564) and 39 minutes for the same decks on a slower machine (CI run of commit e9c90b5), against the 30 it aims at. The calibration search runs eleven times, in calibration, top and thd, at about 10 to 12 minutes each on the first machine and 15 to 16 on the second, and no faster deck has run through the replica's power-up at ss (doc/failures, faster search transient stopped at the replica power-up).
