@@ -69,7 +69,7 @@ $(BUILD)/sweep/%/spec/values.csv: tools/sweep.toml $(NETLISTS) $(LAYOUTS)
 # a full signoff run of signoff/hubal.toml, for the calibration bench's codes and the mismatch bench's samples
 SWEEP_REFERENCE ?= $(BUILD)/signoff/hubal
 
-# a signoff output folder of Monte Carlo samples of the calibration bench, when there is one
+# signoff output folders of Monte Carlo samples of the calibration bench (make montecarlo's), when there are any
 SWEEP_MONTECARLO ?=
 # one transistor trial of the replica at code 12 at each corner, to check the model's ramp
 SWEEP_REPLICA ?= $(BUILD)/replica

@@ -91,8 +91,9 @@ def values_table(path, missing):
 def read_values(path, corner):
     """Nominal value and mismatch samples of every sweep row at one corner, from signoff's values.csv.
 
-    Returns (nominal, samples): nominal maps a bench to its nominal row's value, samples maps
-    (bench, figure) to the sample values in sample order. Rows other than ours are skipped; any of
+    Returns (nominal, samples, left_out): nominal maps a bench to its nominal row's value, samples maps
+    (bench, figure) to the sample values in sample order, and left_out maps a bench whose samples came
+    from its run logs to the failed runs and their reasons. Rows other than ours are skipped; any of
     ours that is garbled, missing or short of samples raises.
     """
     rows = values_table(path, "run the sample benches first")
@@ -748,8 +749,8 @@ def model_halves(blocks, channel, code=NOMINAL_CODE):
 
 def sigma_interval(sigma, count):
     """95% interval of a normal population's sigma from count samples: chi-square quantiles from the
-    table for 19 and 20 degrees, and the Wilson-Hilferty approximation for any other count from 10."""
-    quantiles = {19: (8.907, 32.852), 20: (9.591, 34.170)}
+    table for 7, 19 and 20 degrees, and the Wilson-Hilferty approximation for any other count from 10."""
+    quantiles = {7: (1.690, 16.013), 19: (8.907, 32.852), 20: (9.591, 34.170)}
     degrees = count - 1
     if degrees in quantiles:
         low, high = quantiles[degrees]
@@ -774,7 +775,7 @@ def from_any(folders, reader, *args):
 # ---------------------------------------------------------------------------------------------
 # transistor Monte Carlo of the calibration bench
 
-MONTECARLO_FIGURES = ("code_error_lsb", "code_cal", "code_best", "low_edge_hz", "high_edge_hz")
+MONTECARLO_FIGURES = ("code_offset_lsb", "code_cal", "code_best", "low_edge_hz", "high_edge_hz")
 
 
 def read_montecarlo(folder):
@@ -819,13 +820,25 @@ def read_montecarlo(folder):
             missing = [name for name in MONTECARLO_FIGURES if name not in sample]
             if missing:
                 raise SweepError(f"{path}: {corner} sample {index} has no " + ", ".join(missing))
-            codes = [sample[name] for name in ("code_cal", "code_best", "code_error_lsb")]
+            codes = [sample[name] for name in ("code_cal", "code_best")]
             if any(code != round(code) or not 0 <= code < 2 ** BITS for code in codes):
                 raise SweepError(f"{path}: {corner} sample {index} has a code that is not one of 0 to 31")
-            if sample["code_error_lsb"] != abs(sample["code_cal"] - sample["code_best"]):
-                raise SweepError(f"{path}: {corner} sample {index}: code_error_lsb is not |code_cal - code_best|")
+            if sample["code_offset_lsb"] != sample["code_cal"] - sample["code_best"]:
+                raise SweepError(f"{path}: {corner} sample {index}: code_offset_lsb is not code_cal - code_best")
         result[corner] = [samples[index] for index in sorted(samples)]
     return result
+
+
+def read_montecarlo_folders(folders):
+    """read_montecarlo over several folders, as make montecarlo writes one a corner; a corner in two
+    folders raises."""
+    samples = {}
+    for folder in folders:
+        for corner, items in read_montecarlo(folder).items():
+            if corner in samples:
+                raise SweepError(f"{folder}: Monte Carlo samples at {corner} in two folders")
+            samples[corner] = items
+    return samples
 
 
 @dataclass(frozen=True)
@@ -1111,16 +1124,24 @@ def report(results, blocks, reference, command, minutes, seed, count, montecarlo
                   "of the population's sigma for the bench's sample count.", ""]
     lines += ["| Corner | Source | Channels | Mean | Sigma | Interval of the sigma | Min to max | Within 1 LSB "
               "| Inside after the search |", "|---|---|---|---|---|---|---|---|---|"]
+    verdicts = []
     for corner in CORNERS:
         rows = [("model", results[corner]["code_error"], None)]
         if montecarlo is not None and corner in montecarlo["errors"]:
             bench = montecarlo["errors"][corner]
-            interval = sigma_interval(bench.sigma, bench.count) if bench.count >= 10 else None
+            interval = sigma_interval(bench.sigma, bench.count) if bench.count >= 10 or bench.count == 8 else None
             rows.append(("transistors", bench, interval))
+            if interval is not None:
+                model = results[corner]["code_error"].sigma
+                verdicts.append(f"{corner}: the model's {model:.2f} LSB is "
+                                + ("inside" if interval[0] <= model <= interval[1] else "outside")
+                                + f" the transistors' interval of {interval[0]:.2f} to {interval[1]:.2f} LSB")
         for source, item, interval in rows:
             span = "" if interval is None else f"{interval[0]:.2f} to {interval[1]:.2f}"
             lines.append(f"| {corner} | {source} | {item.count} | {item.mean:+.2f} | {item.sigma:.2f} | {span} | "
                          f"{item.low:+d} to {item.high:+d} | {item.within_one:.1f}% | {item.inside:.1f}% |")
+    if verdicts:
+        lines += ["", "The code error's sigma: " + "; ".join(verdicts) + "."]
     if montecarlo is not None:
         missing = [corner for corner in CORNERS if corner not in montecarlo["errors"]]
         if missing:
@@ -1187,7 +1208,9 @@ def main(argv=None):
     parser.add_argument("--reference", required=True, nargs="+",
                         help="signoff output folders of runs of signoff/hubal.toml; each figure comes from the "
                              "first that holds its bench")
-    parser.add_argument("--montecarlo", help="signoff output folder of Monte Carlo samples of the calibration bench")
+    parser.add_argument("--montecarlo", nargs="+",
+                        help="signoff output folders of Monte Carlo samples of the calibration bench, "
+                             "one or more corners each")
     parser.add_argument("--replica", help="signoff output folder of the replica bench (tools/sweep.toml)")
     parser.add_argument("--out", required=True, help="the Markdown report to write")
     parser.add_argument("--channels", type=int, default=CHANNELS)
@@ -1204,8 +1227,8 @@ def main(argv=None):
     mismatch, reference["mismatch_source"] = from_any(args.reference, reference_mismatch)
     montecarlo = None
     if args.montecarlo is not None:
-        samples = read_montecarlo(args.montecarlo)
-        montecarlo = {"folder": args.montecarlo,
+        samples = read_montecarlo_folders(args.montecarlo)
+        montecarlo = {"folder": ", ".join(args.montecarlo),
                       "errors": {corner: montecarlo_code_error(items) for corner, items in samples.items()}}
 
     blocks, results, minutes = {}, {}, {}
@@ -1254,7 +1277,8 @@ def main(argv=None):
     command = "make sweep SWEEP_REFERENCE=" + (args.reference[0] if len(args.reference) == 1
                                                else "'" + " ".join(args.reference) + "'")
     if args.montecarlo is not None:
-        command += f" SWEEP_MONTECARLO={args.montecarlo}"
+        command += " SWEEP_MONTECARLO=" + (args.montecarlo[0] if len(args.montecarlo) == 1
+                                           else "'" + " ".join(args.montecarlo) + "'")
     if args.replica is not None:
         command += f" SWEEP_REPLICA={args.replica}"
     Path(args.out).write_text(report(results, blocks, reference, command, minutes, args.seed, args.channels,

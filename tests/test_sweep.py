@@ -256,6 +256,14 @@ def test_no_channel_read_fails():
         sweep.summary([None, None])
 
 
+def test_sigma_interval_for_eight_samples():
+    # chi-square with 7 degrees: 1.690 and 16.013 at 2.5% and 97.5%
+    low, high = sweep.sigma_interval(2.0, 8)
+    assert low == pytest.approx(2.0 * math.sqrt(7 / 16.013)) and high == pytest.approx(2.0 * math.sqrt(7 / 1.690))
+    with pytest.raises(sweep.SweepError):
+        sweep.sigma_interval(2.0, 7)
+
+
 def test_sigma_interval_for_twenty_samples():
     low, high = sweep.sigma_interval(2.0, 20)
     assert low == pytest.approx(2.0 * math.sqrt(19 / 32.852)) and high == pytest.approx(2.0 * math.sqrt(19 / 8.907))
@@ -457,6 +465,23 @@ def test_montecarlo_reader_reads_each_corner_in_sample_order():
     assert typical.within_one == pytest.approx(75.0) and typical.inside == pytest.approx(75.0)
     fast = sweep.montecarlo_code_error(found["fast_hot"])
     assert fast.mean == pytest.approx(0.0) and fast.sigma == pytest.approx(1.0) and fast.inside == pytest.approx(100.0)
+
+
+def test_montecarlo_folders_of_one_corner_each_are_joined(tmp_path):
+    # make montecarlo writes a folder a corner: split the case in two and read both
+    table = (CASES / "montecarlo" / "spec" / "values.csv").read_text().splitlines()
+    for corner in ("typical", "fast_hot"):
+        folder = tmp_path / corner / "spec"
+        folder.mkdir(parents=True)
+        kept = [line for line in table[1:] if line.split(",")[1].startswith(corner)]
+        (folder / "values.csv").write_text("\n".join([table[0]] + kept) + "\n")
+    joined = sweep.read_montecarlo_folders([tmp_path / "fast_hot", tmp_path / "typical"])
+    assert joined == sweep.read_montecarlo(CASES / "montecarlo")
+
+
+def test_montecarlo_samples_of_one_corner_in_two_folders_fail():
+    with pytest.raises(sweep.SweepError):
+        sweep.read_montecarlo_folders([CASES / "montecarlo", CASES / "montecarlo"])
 
 
 @pytest.mark.parametrize("case", ["montecarlo_absent", "montecarlo_garbled", "montecarlo_no_figure",
