@@ -202,7 +202,9 @@ listed in signoff/pending.
      - Open. S2 and S3 are its causes (below). The calibration bench now prints, beside the searched and
        the best code, code_trip (the code at which the ramp meets the threshold, from a line through the
        five trials' margins), code_centre (the code at which the two edges' errors are equal and
-       opposite) and their difference, which a truncating search needs at +0.5 LSB.
+       opposite) and their difference, which a truncating search needs at +0.5 LSB. Over 8 samples at
+       typical and 8 at fast_hot (seed 7, design of commit 5d1e27f) the code offset is 3.55 and 2.06 LSB
+       rms, and two typical samples end outside the band after their search.
      - ``make montecarlo`` (doc/montecarlo.md): the calibration bench on 8 fixed-seed mismatch samples at
        typical and 8 at fast_hot; signoff/pending (search:montecarlo_sigma).
    * - S2
@@ -228,9 +230,12 @@ listed in signoff/pending.
      - the 1000-channel yield is not a prediction
      - model/sweep.py now integrates the ramp with each replica OTA's own currents at the step, the
        OTAs' output conductance and the ramp node's capacitance and leakage from the comparator and
-       switches benches, and takes the comparator's trip spread from delay_mv. Against a transistor run
-       of the eight-OTA replica it came within 1 LSB at typical and fast_hot and 2 LSB low at slow_cold;
-       it was not rerun on the landed replica.
+       switches benches, and takes the comparator's trip spread from delay_mv. On the landed replica its
+       nominal search lies -1, -1 and 0 LSB from the calibration bench's at typical, slow_cold and
+       fast_hot (within 1 LSB), and its ramp 0.4 to 0.8 LSB above the replica bench's. Its code error
+       sigma agrees with the transistor samples at fast_hot (1.56 LSB in 1.27 to 3.92) but not at typical
+       (1.10 LSB against 2.23 to 6.87): it does not draw the replica's compression outliers. After the
+       search 99.8%, 98.4% and 99.8% of its channels are inside, against the 99.7% target.
      - ``make sweep`` (doc/sweeps.md), with the Monte Carlo samples beside it; signoff/pending
        (model:search_agreement, model:yield_after_search).
    * - S5

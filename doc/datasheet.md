@@ -49,28 +49,28 @@ The supply current after calibration is dominated by the OTAs' bias and by the l
 
 The whole IP is simulated in ngspice with the OTA and the DAC extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads; the logic runs in Icarus through d_cosim, and its leakage comes from the routed netlist of the OpenROAD flow in kit cells, held in its done state. A figure marked "model" comes from the Python behavioural model, "RTL in Icarus" from the logic bench and "routed netlist" from the OpenROAD flow.
 
-The figures below are from the full CI run of commit 61224d1 (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN for hubal with two rows of the project's own in signoff/pending, SIGNOFF PASS for hubal_core). Each is the worst of the corners or samples that its row names.
+The figures below are from the full CI run of commit 5d1e27f (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN for hubal with one row of the project's own, replica_step_clip, in signoff/pending, SIGNOFF PASS for hubal_core). Each is the worst of the corners or samples that its row names.
 
 | Row | Limit | Unit | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Lower edge (highpass -3 dB) after calibration | 7.2 to 8.8 | Hz | 8.233 | slow_cold | extracted core | met |
+| Lower edge (highpass -3 dB) after calibration | 7.2 to 8.8 | Hz | 8.235 | slow_cold | extracted core | met |
 | Upper edge (lowpass -3 dB) after calibration | 10.8 to 13.2 | Hz | 11.87 | fast_hot | extracted core | met |
-| Lower edge at the nominal code, before calibration | printed only | Hz | 8.391 | slow_cold | extracted core | printed |
+| Lower edge at the nominal code, before calibration | printed only | Hz | 8.39 | slow_cold | extracted core | printed |
 | Upper edge at the nominal code, before calibration | printed only | Hz | 12.19 | slow_cold | extracted core | printed |
 | Distance of the calibrated code from the code that best sets the edges | at most 1 | LSB | 1 | slow_cold | extracted core | met |
 | Time from calibrate-enable to done | at most 60 | ms | 54.52 | typical | extracted core | met |
-| Lower edge against the typical lower edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -4.145 | typical sample 14 | extracted core | met |
-| Upper edge against the typical upper edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -6.268 | typical sample 13 | extracted core | met |
-| 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 26.22 | typical | extracted core | met |
-| 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 26.07 | fast_hot | extracted core | met |
+| Lower edge against the typical lower edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -4.168 | typical sample 14 | extracted core | met |
+| Upper edge against the typical upper edge, nominal code, 20 fixed-seed samples | -10 to 10 | % | -6.291 | typical sample 13 | extracted core | met |
+| 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 26.23 | typical | extracted core | met |
+| 10 Hz output over the larger of the 1 Hz and 60 Hz outputs, after calibration | at least 20 | dB | 26.06 | slow_cold | extracted core | met |
 | Supply current after calibration | at most 100 | nA | 72.9 | typical | extracted core | met |
 | Supply current after calibration, stretch | at most 50 | nA | 72.9 | typical | extracted core | missed (stretch) |
-| Output noise 0.5 to 50 Hz over the passband peak gain | at most 100 | uVrms | 96.79 | fast_hot | extracted core | met |
-| Output noise 0.5 to 50 Hz over the passband peak gain, stretch | at most 60 | uVrms | 96.79 | fast_hot | extracted core | missed (stretch) |
-| THD, 20 mVpp differential at 10 Hz, calibrated code held | at most -40 | dB | -55.32 | fast_hot | extracted core | met |
+| Output noise 0.5 to 50 Hz over the passband peak gain | at most 100 | uVrms | 96.81 | fast_hot | extracted core | met |
+| Output noise 0.5 to 50 Hz over the passband peak gain, stretch | at most 60 | uVrms | 96.81 | fast_hot | extracted core | missed (stretch) |
+| THD, 20 mVpp differential at 10 Hz, calibrated code held | at most -40 | dB | -55.33 | fast_hot | extracted core | met |
 | Phase margin of the least damped OTA feedback loop with its real load | at least 60 | deg | 60.28 | fast_hot | extracted core | met |
 | Off-switch leakage into the DAC output at 70 C | at most 0.1 | LSB | 0.02512 | fast_hot temp=70 | extracted core | met |
-| Model centre frequency (geometric mean of the edges) against the transistors | -3 to 3 | % | 0.199 | fast_hot | model | met |
+| Model centre frequency (geometric mean of the edges) against the transistors | -3 to 3 | % | 0.191 | fast_hot | model | met |
 | Failed checks of the self-checking bench around the model | at most 0 |  | 0 | typical | RTL in Icarus | met |
 | Checked searches, one for each target code at least | at least 32 |  | 42 | typical | RTL in Icarus | met |
 | Outputs unknown after reset | at most 0 |  | 0 | typical | RTL in Icarus | met |
@@ -79,16 +79,16 @@ The figures below are from the full CI run of commit 61224d1 (.ci/run on a clean
 | Hold slack at the slow corner, 5% derate | at least 0 | ns | 0.246 | typical | routed netlist | met |
 | Setup slack at the fast corner, 5% derate | at least 0 | ns | 1.953e+05 | typical | routed netlist | met |
 | Hold slack at the fast corner, 5% derate | at least 0 | ns | 0.0752 | typical | routed netlist | met |
-| Lower edge after calibration, ss, wcs capacitors, 70 C | 7.2 to 8.8 | Hz | 8.097 | slow_cold temp=70 | extracted core | met |
+| Lower edge after calibration, ss, wcs capacitors, 70 C | 7.2 to 8.8 | Hz | 8.098 | slow_cold temp=70 | extracted core | met |
 | Upper edge after calibration, ss, wcs capacitors, 70 C | 10.8 to 13.2 | Hz | 11.75 | slow_cold temp=70 | extracted core | met |
 | Calibrated code against the best code, ss, wcs capacitors, 70 C | at most 1 | LSB | 0 | slow_cold temp=70 | extracted core | met |
 | Calibration time, ss, wcs capacitors, 70 C | at most 60 | ms | 54.52 | slow_cold temp=70 | extracted core | met |
-| Lower edge after calibration, ff, bcs capacitors, 0 C | 7.2 to 8.8 | Hz | 8.217 | fast_hot temp=0 | extracted core | met |
+| Lower edge after calibration, ff, bcs capacitors, 0 C | 7.2 to 8.8 | Hz | 8.218 | fast_hot temp=0 | extracted core | met |
 | Upper edge after calibration, ff, bcs capacitors, 0 C | 10.8 to 13.2 | Hz | 12.15 | fast_hot temp=0 | extracted core | met |
 | Calibrated code against the best code, ff, bcs capacitors, 0 C | at most 1 | LSB | 1 | fast_hot temp=0 | extracted core | met |
 | Calibration time, ff, bcs capacitors, 0 C | at most 60 | ms | 54.52 | fast_hot temp=0 | extracted core | met |
 | Replica OTA's current at the ladder step against its fold's clip | at most 40 | % | 63.27 | slow_cold | extracted core | missed |
-| Replica switches' load on nbias while calibrating, against the loop's 2 nA pull-down | -200 to 200 | pA | 538.8 | fast_hot | extracted core | missed |
+| Replica switches' load on nbias while calibrating, against the loop's 2 nA pull-down | -200 to 200 | pA | -61.22 | fast_hot | extracted core | met |
 
 ## Plots
 
