@@ -214,7 +214,10 @@ listed in signoff/pending.
      - Not landed. The ota bench now reads the step from the ladder and prints step_clip_pct; the row
        replica_step_clip holds it to 40%. Eight OTAs at a 7.5 mV step met it at every corner and
        crossing (23 to 40%), but none of three ways of idling the ladder kept both the search's tail
-       and the operating points right (doc/failures, replica of eight OTAs at a 7.5 mV step).
+       and the operating points right (doc/failures, replica of eight OTAs at a 7.5 mV step). It shows in
+       time too: after the swap the OTAs' mirror gate rises on the starved side's small current and is
+       still settling 2 ms into the second half, about 0.6 LSB of ramp at typical (doc/design.md,
+       Centring the search).
      - ``ota`` at every corner under replica_step_clip, listed in signoff/pending.
    * - S3
      - The comparator's mirror of about 3 um2 gives about 3 mV of trip error sigma, near one LSB.
@@ -232,10 +235,11 @@ listed in signoff/pending.
        OTAs' output conductance and the ramp node's capacitance and leakage from the comparator and
        switches benches, and takes the comparator's trip spread from delay_mv. On the landed replica its
        nominal search lies -1, -1 and 0 LSB from the calibration bench's at typical, slow_cold and
-       fast_hot (within 1 LSB), and its ramp 0.4 to 0.8 LSB above the replica bench's. Its code error
-       sigma agrees with the transistor samples at fast_hot (1.56 LSB in 1.27 to 3.92) but not at typical
-       (1.10 LSB against 2.23 to 6.87): it does not draw the replica's compression outliers. After the
-       search 99.8%, 98.4% and 99.8% of its channels are inside, against the 99.7% target.
+       fast_hot (within 1 LSB), and its ramp 0.4 to 0.8 LSB above the replica bench's. With the OTAs'
+       static step currents its code error sigma (1.10 LSB) fell short of the transistor samples' at
+       typical; it now draws each channel's replica ramp from the replica bench's own mismatch samples
+       and gives 4.59 and 2.64 LSB, inside the transistors' intervals at typical and fast_hot. After the
+       search 63.3%, 38.6% and 93.9% of its channels are inside, against the 99.7% target.
      - ``make sweep`` (doc/sweeps.md), with the Monte Carlo samples beside it; signoff/pending
        (model:search_agreement, model:yield_after_search).
    * - S5

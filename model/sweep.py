@@ -300,6 +300,7 @@ class Blocks:
     leak_switches: Leak
     leak_comparator: Leak
     left_out: dict = field(default_factory=dict)   # bench -> {sample: reason}, runs that failed
+    replica_ramp: Spread = None   # the replica bench's ramp over its tail against nominal, when its samples are read
 
     @property
     def cp_total(self):
@@ -401,7 +402,7 @@ class Channel:
     vth: float
     trip: float
     cr: float
-
+    replica_factor: float = 1.0   # the channel's replica ramp against the nominal one, from the replica bench
 
 def nominal_channel(blocks):
     return Channel(filter_gm=(1.0,) * len(hubal.WIRING), filter_go=(blocks.ota_go.nominal,) * len(hubal.WIRING),
@@ -422,6 +423,7 @@ def draw(blocks, count, seed):
     channels = []
     for _ in range(count):
         steps = rng.multivariate_normal(blocks.step, blocks.step_cov, blocks.replicas)
+        factor = 1.0 if blocks.replica_ramp is None else normal(blocks.replica_ramp)
         channels.append(Channel(
             filter_gm=tuple(rng.normal(1.0, blocks.ota_gm, otas)),
             filter_go=tuple(np.maximum(normal(blocks.ota_go, otas), 0.0)),
@@ -429,13 +431,14 @@ def draw(blocks, count, seed):
             chain=rng.normal(1.0, blocks.chain),
             dac_low=normal(blocks.dac_low), dac_high=normal(blocks.dac_high),
             divide_low=normal(blocks.divide_low), divide_high=normal(blocks.divide_high),
-            dv=normal(blocks.dv), vth=normal(blocks.vth), trip=normal(blocks.trip), cr=normal(blocks.cr)))
+            dv=normal(blocks.dv), vth=normal(blocks.vth), trip=normal(blocks.trip), cr=normal(blocks.cr),
+            replica_factor=factor))
     return channels
 
 
 # mismatch that moves the search, by the Blocks fields that carry it
 SEARCH_SOURCES = {
-    "replica OTAs' step currents": ("step_cov",),
+    "replica": ("step_cov", "replica_ramp"),
     "ladder dV": ("dv",),
     "ladder Vth": ("vth",),
     "comparator trip error": ("trip",),
@@ -443,7 +446,7 @@ SEARCH_SOURCES = {
     "bias chain and DAC": ("chain", "dac_low", "dac_high", "divide_low", "divide_high"),
 }
 SPREAD_FIELDS = ("ota_gm", "ota_go", "step_cov", "chain", "dac_low", "dac_high", "divide_low", "divide_high",
-                 "dv", "vth", "trip", "cr")
+                 "dv", "vth", "trip", "cr", "replica_ramp")
 
 
 def isolated(blocks, fields):
@@ -453,6 +456,8 @@ def isolated(blocks, fields):
         if name in fields:
             continue
         item = getattr(blocks, name)
+        if item is None:
+            continue
         if isinstance(item, Spread):
             changes[name] = replace(item, sigma=0.0)
         elif name == "step_cov":
@@ -549,7 +554,7 @@ def step_currents(blocks, channel):
 
 def ramp(blocks, channel, code):
     """Replica ramp in volts at the end of a trial at code (a number or an array of codes)."""
-    scale = tail(blocks, channel, code)
+    scale = tail(blocks, channel, code) * channel.replica_factor
     first, second = step_currents(blocks, channel)
     capacitance = channel.cr + blocks.cp_total
     conductance = blocks.replicas * blocks.ota_go.nominal
@@ -732,6 +737,33 @@ def replica_ramp(folder, corner):
     if not 0.5 < second / found["first_half_mv"] < 2.0:
         raise SweepError(f"{path}: halves of {found['first_half_mv']:.1f} and {second:.1f} mV, which is no ramp")
     return found
+
+
+def replica_samples(folder, corner):
+    """The replica bench's ramp over its tail at each mismatch sample against its nominal run, as a Spread
+    of factors, and the sample runs that failed. Both come from the runs' logs, as the ramp is the
+    replica's own block figure with the OTAs, switches and sinks drawn together; the tail divides out the
+    bias chain's and DAC's part, which the sweep draws on its own."""
+    spec = Path(folder) / "spec"
+    nominal = replica_ramp(folder, corner)
+    found, failed = sample_logs(spec, "replica", corner, ("ramp_mv", "tail_pa"))
+    numbers = sorted(found["ramp_mv"])
+    if len(numbers) < MINIMUM_SAMPLES:
+        raise SweepError(f"{spec}/replica: {len(numbers)} samples at {corner}, at least {MINIMUM_SAMPLES} needed")
+    base = nominal["ramp_mv"] / nominal["tail_pa"]
+    factors = [found["ramp_mv"][n] / found["tail_pa"][n] / base for n in numbers]
+    return Spread(float(np.mean(factors)), float(np.std(factors, ddof=1)), len(factors)), failed
+
+
+def with_replica_samples(blocks, ramp, failed):
+    """blocks with the replica's spread taken from the replica bench's samples: each channel's ramp gets
+    one factor drawn from them, and the replica OTAs keep the nominal step currents, as the bench's
+    samples already hold their mismatch."""
+    left_out = dict(blocks.left_out)
+    if failed:
+        left_out["replica"] = failed
+    zero = tuple((0.0,) * len(row) for row in blocks.step_cov)
+    return replace(blocks, replica_ramp=ramp, step_cov=zero, left_out=left_out)
 
 
 def model_halves(blocks, channel, code=NOMINAL_CODE):
@@ -943,7 +975,17 @@ def report(results, blocks, reference, command, minutes, seed, count, montecarlo
         "so its figures are the means of its samples, and the nominal trip error carries the uncertainty "
         "given in the table below. Filter capacitors and the OTAs' lag, input admittance and noise stay "
         "nominal, and the filter OTAs' offsets are left out because they do not move the edges.",
-        "", "## Block spread", "",
+        ""]
+    sampled = [corner for corner in CORNERS if blocks[corner].replica_ramp is not None]
+    if sampled:
+        lines += ["At " + ", ".join(sampled) + " the replica's spread comes instead from the replica bench's own "
+                  "mismatch samples (the replica's OTAs, switches and sink lines drawn together, in one trial at code "
+                  f"{NOMINAL_CODE}): each channel's ramp is scaled by one factor drawn from their ramp over their "
+                  "tail against the nominal run's, and its replica OTAs keep the nominal step currents, as the "
+                  "bench's samples already hold their mismatch. The ota bench's static step currents leave out the "
+                  "settling of the OTAs' mirror after the swap, which the replica bench holds, and the ota bench's "
+                  "weakest samples can fail its operating-point check.", ""]
+    lines += ["## Block spread", "",
         "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
 
     def row(name, cell):
@@ -958,6 +1000,9 @@ def report(results, blocks, reference, command, minutes, seed, count, montecarlo
     row("OTA current at +step (S+)", step(0))
     row("OTA current at -step (S-)", step(1))
     row("OTA current at zero input (Z)", step(2))
+    row("replica ramp over its tail against nominal, replica bench samples",
+        lambda b: "not sampled, from the OTA steps" if b.replica_ramp is None
+        else f"{b.replica_ramp.nominal:.4f}, sigma {b.replica_ramp.sigma:.4f} ({b.replica_ramp.count})")
     def correlation(b):
         product = b.step_cov[0][0] * b.step_cov[1][1]
         return f"{b.step_cov[0][1] / math.sqrt(product):+.2f}" if product > 0 else "none"
@@ -1235,6 +1280,8 @@ def main(argv=None):
     for index, corner in enumerate(CORNERS):
         spec = Path(args.samples) / corner / "spec"
         blocks[corner] = load_corner(spec, corner, ip_tail=reference["tail"][corner])
+        if args.replica is not None and any((Path(args.replica) / "spec" / "replica").glob(f"{corner}_sample_*")):
+            blocks[corner] = with_replica_samples(blocks[corner], *replica_samples(args.replica, corner))
         minutes[corner] = run_minutes(spec)
         results[corner] = sweep_corner(blocks[corner], args.channels, args.seed + index)
         for state in ("before", "after"):

@@ -503,6 +503,53 @@ def test_the_replica_bench_ramp_is_read_and_a_stalled_one_fails(tmp_path):
         sweep.replica_ramp(tmp_path, "typical")
 
 
+def write_replica_runs(root, ramps, nominal=(150.0, 90.0)):
+    """A replica bench folder: its nominal run and one sample run a (ramp_mv, tail_pa) pair."""
+    def write(folder, ramp, tail):
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"first_half_mv = {ramp / 2}\nflip_mv = {ramp / 2 - 2}\n"
+                                        f"ramp_mv = {ramp}\ntail_pa = {tail}\n")
+    write(root / "spec" / "replica" / "typical", *nominal)
+    for number, (ramp, tail) in enumerate(ramps, start=1):
+        write(root / "spec" / "replica" / f"typical_sample_{number}", ramp, tail)
+
+
+def test_replica_samples_give_the_ramp_over_its_tail_against_nominal(tmp_path):
+    # the second sample's tail is 10% high with its ramp, so its factor is 1: the chain divides out
+    write_replica_runs(tmp_path, [(120.0, 90.0), (165.0, 99.0), (150.0, 90.0)])
+    ramp, failed = sweep.replica_samples(tmp_path, "typical")
+    assert failed == {}
+    assert ramp.count == 3 and ramp.nominal == pytest.approx((0.8 + 1.0 + 1.0) / 3)
+    assert ramp.sigma == pytest.approx(np.std([0.8, 1.0, 1.0], ddof=1))
+
+
+def test_replica_samples_short_or_garbled_fail(tmp_path):
+    write_replica_runs(tmp_path / "short", [(120.0, 90.0), (165.0, 99.0)])
+    with pytest.raises(sweep.SweepError):
+        sweep.replica_samples(tmp_path / "short", "typical")
+    write_replica_runs(tmp_path / "garbled", [(120.0, 90.0), (165.0, 99.0), (150.0, 90.0)])
+    log = tmp_path / "garbled" / "spec" / "replica" / "typical_sample_2" / "run.log"
+    log.write_text(log.read_text().replace("tail_pa", "tail"))
+    with pytest.raises(sweep.SweepError):
+        sweep.replica_samples(tmp_path / "garbled", "typical")
+
+
+def test_a_slow_replica_factor_raises_the_crossing_and_the_otas_keep_the_nominal_step():
+    blocks = linear_blocks()
+    channel = channel_landing_at(20, blocks)
+    slow = replace(channel, replica_factor=0.5)
+    # half the ramp per unit: the crossing at (1 + c) / 2 = 21.5 units sits at code 42, beyond the DAC
+    assert sweep.crossing(blocks, slow) > 31
+    assert sweep.ramp(blocks, slow, 20) == pytest.approx(sweep.ramp(blocks, channel, 20) / 2)
+    sampled = sweep.with_replica_samples(replace(blocks, step_cov=((1e-26,) * 3,) * 3),
+                                         sweep.Spread(0.97, 0.05, 8), {2: "Error: x"})
+    drawn = sweep.draw(sampled, 2000, 3)
+    assert all(item.replica_steps == steps(GM * DV, GM * DV) for item in drawn[:20])
+    factors = [item.replica_factor for item in drawn]
+    assert np.mean(factors) == pytest.approx(0.97, abs=0.005) and np.std(factors) == pytest.approx(0.05, rel=0.1)
+    assert sampled.left_out == {"replica": {2: "Error: x"}}
+
+
 def test_a_calibration_run_stopped_after_its_search_gives_its_code_alone(tmp_path):
     folder = tmp_path / "calibration" / "slow_cold"
     folder.mkdir(parents=True)

@@ -143,7 +143,7 @@ The calibration bench prints the ramp's centring, so it can be read at every cor
 
 The nominal channel's trip offset spreads over 1.3 LSB between the points. With the comparator's 0.1 to 0.8 mV of delay at the ramp's slope on top, which adds up to about 0.3 LSB, it lies inside the window of -0.5 to +1.5 LSB in which a truncating search ends within one LSB of its best code, but only 0.08 LSB from its lower end at ss, wcs, 70 C. Before the replica's sink pull-down was mended (below), nbias sat 1.14 mV lower during the search at fast_hot and the trip offset there was +0.35 LSB (full CI run of commit 61224d1): the replica's OTAs run their step near their fold's clip 2S - T, so their ramp follows the sink current S, and 1 mV of nbias moved it by 0.4 LSB. The searched codes did not change. The filter's tail still moves by -0.4% between the search and use at fast_hot and ff 0 C with nbias held, so that part comes from another line (pref or pbias), which no bench separates yet.
 
-The ramp's equation, solved with the block benches' figures for the CR that puts the nominal channel's crossing half an LSB above its centre, gives 3.79 to 3.82 pF as drawn at the three corners (model/sweep.py, Model sweeps, Where the nominal channel lands), 1.0 to 1.6% above the drawn 3.758 pF. The model's ramp sits 0.4 to 0.8 LSB above the transistor replica bench's at code 12 (Model sweeps), which is that difference, so the equation does not yet set CR: CR stays at the value fitted to corner runs, listed in signoff/pending (search:centring). Most of the difference is in the second half. In the replica bench's waveform at typical (a hand run of its deck at commit 7464b5d, v(r) - v(t0) written out), the first half runs at 19.5 to 19.8 V/s from its start, but the second half starts at 18.3 V/s and climbs to 20.4 V/s over about 2 ms, which loses about 1.8 mV (0.6 LSB) against its later slope; the model has no such term. The second half is the one that starts with a step of r, from t0 to 75 mV below it, at the flip; what settles that slowly is not yet shown.
+The ramp's equation, solved with the block benches' figures for the CR that puts the nominal channel's crossing half an LSB above its centre, gives 3.79 to 3.82 pF as drawn at the three corners (model/sweep.py, Model sweeps, Where the nominal channel lands), 1.0 to 1.6% above the drawn 3.758 pF. The model's ramp sits 0.4 to 0.8 LSB above the transistor replica bench's at code 12 (Model sweeps), which is that difference, so the equation does not yet set CR: CR stays at the value fitted to corner runs, listed in signoff/pending (search:centring). Most of the difference is in the second half. In the replica bench's waveform at typical (a hand run of its deck at commit 7464b5d, v(r) - v(t0) written out), the first half runs at 19.5 to 19.8 V/s from its start, but the second half starts at 18.3 V/s and climbs to 20.4 V/s over about 2 ms, which loses about 1.8 mV (0.6 LSB) against its later slope; the model has no such term. What settles that slowly is the replica OTAs' mirror gate b1 (the same run with the bias lines and xo1's inner nodes written out). The bias lines hold within 0.2 mV through the trial. b1 sits at 967 mV through the first half; after the swap it must rise to about 1018 mV, since with the step the other way the fold's mirror carries little current, and a PMOS mirror gate that rises is charged only by that small current: b1 reaches 1007 mV by the start of the second half, four clocks after the swap, and climbs the last 10 mV over the next 2 ms while the output current climbs with it. This is the step near the fold's clip (replica_step_clip) showing in time as well as in amplitude, and a smaller step, a longer gap after the swap (four clocks a trial would take the search to about 59.4 ms of its 60) or current kept in the mirror would each shorten it.
 
 The logic's outputs reach the switches and the DAC through kit buffers, and the comparator reaches the logic through another. When pd is high, the comparator's output is clamped to vss and its stages are cut by a PMOS in each source. The replica's tails stay on pbias in both modes, so the shared line carries the same gates during the search and after done, and only its sink line is switched (nbr pulled to vss). The pull-down is four 0.15u/2u segments in series, three in MND and a foot MNE, as short as an on NMOS can be without tunnelling nA from its gate into nbr. While calibrating, a long PMOS MNP lifts the node between them to vdd, so nbr is the low end of MND's off stack and its Vgs is -V(nbr), as MNM does for the pass switch's inner node. With MND's source at vss it leaked 0.54 nA from nbias at ff 70 C, a quarter of the nbias loop's 2 nA pull-down; now the switches bench prints -61.2 pA at fast_hot, -3.3 pA at typical and -0.3 pA at slow_cold (one replica's switches, full CI run of commit 5d1e27f, schematic), and at most 61 pA at the crossings (doc/crossings.md), under the 200 pA of the row replica_nbias_load. A halo stack and MND's source on pdn also cut the leakage, but each lost the planted damping fault's operating point at ss, which follows every change of the pull-down's path in the done state (doc/failures, replica sink pull-down leaked from nbias). The calibration bench prints nbias while the search holds its final code against nbias after done. An earlier pass switch on pbias moved the filter's tails by 3% at ff 70 C between the two modes (doc/failures, replica load on pbias changes with pd).
 
@@ -296,6 +296,7 @@ The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the l
 
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
 - The filter's tail moves by -0.4% between the search and use at fast_hot and at ff 0 C, with nbias held within 0.13 mV (calibration bench, full CI run of commit 5d1e27f); the line that moves is not yet found.
+- Over mismatch the search lowers the share of channels inside the band at typical and slow_cold: the model sweep, with each channel's replica ramp drawn from the replica bench's mismatch samples, puts 63% of channels inside after the search at typical against 99% at code 12 (doc/sweeps.md), and two of eight transistor samples at typical end outside after their search (doc/montecarlo.md).
 - The search is right for the nominal channel at every corner, but over mismatch its error is set by the comparator's trip error (about 3 mV sigma at typical, schematic) and by the replica OTAs running their 15 mV step at about 60% of their fold's clip, so that the compression follows each OTA's own foot (doc/montecarlo.md, and doc/failures, replica of eight OTAs at a 7.5 mV step, for the attempt at a smaller step).
 - The fold's mirror current (sink less half the tail) spreads widely over mismatch: over twelve samples of the ota bench at typical (make sweep's samples on the design of commit 5d1e27f) it runs from 12% to 27% of the tail, and one sample carries 4.6%, under the bench's 5% floor for a true operating point, so its figures are not read (at slow_cold the same sample's operating point failed outright). Such an OTA clips early at the replica's step; a replica OTA of this kind is the likely cause of the Monte Carlo samples whose trip offset is several LSB, which is inferred, not shown device by device.
 - The search truncates, so it can end one code below its best code with nothing else wrong, as at ff, 1.08 V and 70 C (code 17 against 18, doc/crossings.md). CR is set so that the search sits within one LSB of its best code at the five points of the table and the four crossing points run, with no margin for a second LSB.

@@ -7,6 +7,8 @@ Each block's spread comes from its own bench on mismatch samples (`tools/sweep.t
 
 The replica follows the ramp equation in the docstring of model/sweep.py. Each replica OTA carries its own currents at the ladder's step, drawn together from the ota bench's samples of step_pos_pa, step_neg_pa and iout_zero (each scaled to the mean tail), so a foot that clips early and an offset that is not cancelled by the flip both show. The rest of the ramp node is the replica's wire load on r, every replica OTA's cout_ff, the comparator's cin_ff and the switches bench's junctions on r. The OTAs' output conductance and the current that the switches and the comparator draw from r (the switches bench's leak_r_up_pa, leak_r_mid_pa and leak_r_low_pa, the comparator bench's ileak_far_pa, ileak_high_pa and ileak_low_pa, each at its own voltage of r) are integrated over both halves. The comparator's trip error is the comparator bench's delay_mv (its offset and delay at the ramp's slope, so a late comparator raises the threshold), drawn with the mean and sigma of its samples. The comparator has no nominal run, so its figures are the means of its samples, and the nominal trip error carries the uncertainty given in the table below. Filter capacitors and the OTAs' lag, input admittance and noise stay nominal, and the filter OTAs' offsets are left out because they do not move the edges.
 
+At typical, slow_cold, fast_hot the replica's spread comes instead from the replica bench's own mismatch samples (the replica's OTAs, switches and sink lines drawn together, in one trial at code 12): each channel's ramp is scaled by one factor drawn from their ramp over their tail against the nominal run's, and its replica OTAs keep the nominal step currents, as the bench's samples already hold their mismatch. The ota bench's static step currents leave out the settling of the OTAs' mirror after the swap, which the replica bench holds, and the ota bench's weakest samples can fail its operating-point check.
+
 ## Block spread
 
 | Figure | typical | slow_cold | fast_hot |
@@ -14,10 +16,11 @@ The replica follows the ramp equation in the docstring of model/sweep.py. Each r
 | OTA own gm, sigma | 1.53% | 1.78% | 1.36% |
 | OTA output conductance | 0.275 pS, sigma 0.008 | 0.456 pS, sigma 0.132 | 2.287 pS, sigma 0.016 |
 | OTA step, ota bench | 14.853 mV | 13.394 mV | 16.253 mV |
-| OTA current at +step (S+) | 20.014 pA, sigma 0.257 | 19.734 pA, sigma 0.265 | 18.502 pA, sigma 0.226 |
-| OTA current at -step (S-) | 20.201 pA, sigma 0.490 | 19.978 pA, sigma 0.744 | 18.416 pA, sigma 0.262 |
-| OTA current at zero input (Z) | -0.318 pA, sigma 2.085 | -0.121 pA, sigma 2.211 | 1.300 pA, sigma 2.070 |
-| correlation of S+ and S- | +0.06 | +0.36 | +0.98 |
+| OTA current at +step (S+) | 20.014 pA, sigma 0.000 | 19.734 pA, sigma 0.000 | 18.502 pA, sigma 0.000 |
+| OTA current at -step (S-) | 20.201 pA, sigma 0.000 | 19.978 pA, sigma 0.000 | 18.416 pA, sigma 0.000 |
+| OTA current at zero input (Z) | -0.318 pA, sigma 0.000 | -0.121 pA, sigma 0.000 | 1.300 pA, sigma 0.000 |
+| replica ramp over its tail against nominal, replica bench samples | 0.9622, sigma 0.0824 (8) | 0.9159, sigma 0.1334 (6) | 0.9790, sigma 0.0347 (8) |
+| correlation of S+ and S- | none | none | none |
 | bias chain tail, sigma | 1.73% | 1.89% | 1.31% |
 | Itune(0) / Itune(12) | 0.7698, sigma 0.0016 | 0.7696, sigma 0.0017 | 0.7707, sigma 0.0014 |
 | Itune(31) / Itune(12) | 1.3651, sigma 0.0019 | 1.3651, sigma 0.0021 | 1.3632, sigma 0.0016 |
@@ -43,7 +46,7 @@ The replica follows the ramp equation in the docstring of model/sweep.py. Each r
 | comparator draws from r at t0 +0 mV | +0.843 pA | +0.171 pA | +5.520 pA |
 | samples (OTA / bias / DAC / ladder / comparator) | 11 / 12 / 12 / 12 / 12 | 11 / 12 / 12 / 12 / 12 | 12 / 12 / 12 / 12 / 12 |
 
-Signoff gives no value of a row when one of its sample runs fails, so those benches' samples are read from their run logs, and a run that failed is left out of the spread: the ota bench's sample 5 at typical (Error: false operating point); the ota bench's sample 5 at slow_cold (Error: false operating point). A left-out sample is a missed one, not a good one: the spread above leaves it out.
+Signoff gives no value of a row when one of its sample runs fails, so those benches' samples are read from their run logs, and a run that failed is left out of the spread: the ota bench's sample 5 at typical (Error: false operating point); the ota bench's sample 5 at slow_cold (Error: false operating point); the replica bench's sample 3 at slow_cold (Error: measure  first_r  find(AT) : out of interval); the replica bench's sample 6 at slow_cold (Error: measure  flip_r  find(AT) : out of interval). A left-out sample is a missed one, not a good one: the spread above leaves it out.
 
 ## Where the nominal channel lands
 
@@ -83,11 +86,13 @@ Every tail, in the filter and in the replica, sits at the IP's own tail at code 
 
 | Corner | Before the search | After the search | Edges not read | Codes after the search |
 |---|---|---|---|---|
-| typical | 98.9% | 99.8% | 0 / 0 | 6 to 14, mean 9.99 |
-| slow_cold | 96.7% | 98.4% | 0 / 0 | 5 to 15, mean 9.64 |
-| fast_hot | 73.4% | 99.8% | 0 / 0 | 11 to 22, mean 16.19 |
+| typical | 99.0% | 63.3% | 0 / 0 | 0 to 30, mean 12.46 |
+| slow_cold | 96.9% | 38.6% | 0 / 0 | 0 to 31, mean 14.93 |
+| fast_hot | 74.7% | 93.9% | 0 / 0 | 10 to 28, mean 17.53 |
 
-The product needs at least 99.7% of channels inside after the search at every corner. The model falls short of it at slow_cold.
+The product needs at least 99.7% of channels inside after the search at every corner. The model falls short of it at typical, slow_cold, fast_hot.
+
+The search lowers the yield at typical, slow_cold. The nominal channel's search lands away from the model's own best code (-1 LSB at typical, +0 LSB at slow_cold), and the search's own spread is set mostly by the replica and the comparator trip error (What spreads the search, below).
 
 ## Code error
 
@@ -97,13 +102,13 @@ The Monte Carlo samples come from build/montecarlo/typical, build/montecarlo/fas
 
 | Corner | Source | Channels | Mean | Sigma | Interval of the sigma | Min to max | Within 1 LSB | Inside after the search |
 |---|---|---|---|---|---|---|---|---|
-| typical | model | 1000 | -0.71 | 1.10 |  | -5 to +4 | 75.8% | 99.8% |
+| typical | model | 1000 | +1.73 | 4.59 |  | -11 to +19 | 25.7% | 63.3% |
 | typical | transistors | 8 | +1.62 | 3.38 | 2.23 to 6.87 | -2 to +8 | 50.0% | 75.0% |
-| slow_cold | model | 1000 | -0.69 | 1.36 |  | -5 to +4 | 66.8% | 98.4% |
-| fast_hot | model | 1000 | -0.47 | 1.56 |  | -5 to +5 | 67.3% | 99.8% |
+| slow_cold | model | 1000 | +4.58 | 7.86 |  | -11 to +23 | 15.1% | 38.6% |
+| fast_hot | model | 1000 | +0.86 | 2.64 |  | -6 to +10 | 42.1% | 93.9% |
 | fast_hot | transistors | 8 | -1.00 | 1.93 | 1.27 to 3.92 | -4 to +2 | 50.0% | 100.0% |
 
-The code error's sigma: typical: the model's 1.10 LSB is outside the transistors' interval of 2.23 to 6.87 LSB; fast_hot: the model's 1.56 LSB is inside the transistors' interval of 1.27 to 3.92 LSB.
+The code error's sigma: typical: the model's 4.59 LSB is inside the transistors' interval of 2.23 to 6.87 LSB; fast_hot: the model's 2.64 LSB is inside the transistors' interval of 1.27 to 3.92 LSB.
 
 The Monte Carlo folder holds no samples at slow_cold.
 
@@ -113,30 +118,30 @@ Each column is the sigma, in LSB, of the code at which a channel's ramp meets it
 
 | Source | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| replica OTAs' step currents | 0.36 | 0.55 | 0.46 |
-| ladder dV | 0.33 | 0.33 | 0.37 |
-| ladder Vth | 0.08 | 0.09 | 0.11 |
-| comparator trip error | 0.59 | 0.85 | 1.24 |
+| replica | 4.45 | 7.85 | 2.12 |
+| ladder dV | 0.33 | 0.36 | 0.40 |
+| ladder Vth | 0.09 | 0.09 | 0.10 |
+| comparator trip error | 0.65 | 0.94 | 1.30 |
 | CR | 0.01 | 0.01 | 0.01 |
-| bias chain and DAC | 0.88 | 0.94 | 0.75 |
-| all together | 1.18 | 1.49 | 1.59 |
+| bias chain and DAC | 0.90 | 1.02 | 0.82 |
+| all together | 4.65 | 7.86 | 2.64 |
 
 ## Edge spread
 
 | Corner | State | Edge | Mean (Hz) | Sigma | Min | Max |
 |---|---|---|---|---|---|---|
-| typical | before | low | 8.330 | 0.205 | 7.752 | 8.937 |
-| typical | before | high | 12.139 | 0.322 | 11.278 | 13.297 |
-| typical | after | low | 7.997 | 0.187 | 7.346 | 8.744 |
-| typical | after | high | 11.657 | 0.300 | 10.669 | 13.054 |
-| slow_cold | before | low | 8.407 | 0.205 | 7.805 | 9.078 |
-| slow_cold | before | high | 12.208 | 0.361 | 11.036 | 13.336 |
-| slow_cold | after | low | 8.019 | 0.233 | 7.308 | 8.803 |
-| slow_cold | after | high | 11.645 | 0.380 | 10.546 | 13.157 |
-| fast_hot | before | low | 7.365 | 0.137 | 6.994 | 7.769 |
-| fast_hot | before | high | 10.993 | 0.234 | 10.253 | 11.806 |
-| fast_hot | after | low | 7.960 | 0.221 | 7.375 | 8.699 |
-| fast_hot | after | high | 11.854 | 0.353 | 10.698 | 13.219 |
+| typical | before | low | 8.322 | 0.194 | 7.657 | 8.955 |
+| typical | before | high | 12.135 | 0.308 | 11.129 | 12.970 |
+| typical | after | low | 8.394 | 0.757 | 6.328 | 11.169 |
+| typical | after | high | 12.240 | 1.109 | 9.177 | 16.440 |
+| slow_cold | before | low | 8.398 | 0.212 | 7.776 | 9.122 |
+| slow_cold | before | high | 12.207 | 0.353 | 11.175 | 13.241 |
+| slow_cold | after | low | 8.872 | 1.288 | 6.281 | 12.364 |
+| slow_cold | after | high | 12.894 | 1.872 | 9.360 | 18.135 |
+| fast_hot | before | low | 7.369 | 0.136 | 6.963 | 7.799 |
+| fast_hot | before | high | 10.992 | 0.240 | 10.251 | 11.727 |
+| fast_hot | after | low | 8.154 | 0.372 | 7.044 | 9.348 |
+| fast_hot | after | high | 12.128 | 0.564 | 10.588 | 14.141 |
 
 ## Spread before the search against the mismatch bench
 
@@ -144,8 +149,8 @@ The mismatch bench's 20 samples at typical (/tmp/runs/ci2_hubal) are set against
 
 | Edge | Mismatch bench, min to max | Bench sigma | Interval | Model, min to max | Model sigma | Agree |
 |---|---|---|---|---|---|---|
-| low | -4.17 to +2.78% | 1.85% | 1.41 to 2.70% | -6.83 to +7.42% | 2.46% | yes |
-| high | -6.29 to +4.04% | 2.26% | 1.72 to 3.29% | -7.05 to +9.59% | 2.66% | yes |
+| low | -4.17 to +2.78% | 1.85% | 1.41 to 2.70% | -7.98 to +7.63% | 2.33% | yes |
+| high | -6.29 to +4.04% | 2.26% | 1.72 to 3.29% | -8.28 to +6.89% | 2.53% | yes |
 
 ## Run time
 
@@ -154,4 +159,4 @@ The mismatch bench's 20 samples at typical (/tmp/runs/ci2_hubal) are set against
 | sample benches, typical (file times of its run folder) | 45.2 |
 | sample benches, slow_cold (file times of its run folder) | 46.0 |
 | sample benches, fast_hot (file times of its run folder) | 43.6 |
-| model/sweep.py | 0.5 |
+| model/sweep.py | 0.7 |
