@@ -296,7 +296,7 @@ The planted fault damping_tail_on_vdd puts the tail bias pin of one OTA of the l
 
 - The whole-IP transients need a maximum step of 10 us: with 20 us the search stopped with "timestep too small" at the first decision or during the warm-up, and with 100 us at the reference node during the supply ramp. The tones of `top` and `thd` therefore run after the search, at its code, from the IP's operating point with 200 us steps.
 - The filter's tail moves by -0.4% between the search and use at fast_hot and at ff 0 C, with nbias held within 0.13 mV (calibration bench, full CI run of commit 5d1e27f); the line that moves is not yet found.
-- Over mismatch the search lowers the share of channels inside the band at typical and slow_cold: the model sweep, with each channel's replica ramp drawn from the replica bench's mismatch samples, puts 63% of channels inside after the search at typical against 99% at code 12 (doc/sweeps.md), and two of eight transistor samples at typical end outside after their search (doc/montecarlo.md). The replica bench's eight samples at typical (in that sweep) put the replica's ramp at code 12 within -7% to +3% of nominal for seven of them, and 24% low for one whose two halves are both about 21 to 24% slow, so a replica that is slow in both directions, not the settling after the swap alone, sets the worst channels.
+- Over mismatch the search lowers the share of channels inside the band at typical and slow_cold: the model sweep, with each channel's replica ramp drawn from the replica bench's mismatch samples, puts 63% of channels inside after the search at typical against 99% at code 12 (doc/sweeps.md), and two of eight transistor samples at typical end outside after their search (doc/montecarlo.md). The replica bench's eight samples at typical (in that sweep) put the replica's ramp at code 12 within -7% to +3% of nominal for seven of them, and 24% low for one whose two halves are 21% and 26% slow, so a replica that is slow in both directions, not the settling after the swap alone, sets the worst channels.
 - The search is right for the nominal channel at every corner, but over mismatch its error is set by the comparator's trip error (about 3 mV sigma at typical, schematic) and by the replica OTAs running their 15 mV step at about 60% of their fold's clip, so that the compression follows each OTA's own foot (doc/montecarlo.md, and doc/failures, replica of eight OTAs at a 7.5 mV step, for the attempt at a smaller step).
 - The fold's mirror current (sink less half the tail) spreads widely over mismatch: over twelve samples of the ota bench at typical (make sweep's samples on the design of commit 5d1e27f) it runs from 12% to 27% of the tail, and one sample carries 4.6%, under the bench's 5% floor for a true operating point, so its figures are not read (at slow_cold the same sample's operating point failed outright). Such an OTA clips early at the replica's step; a replica OTA of this kind is the likely cause of the Monte Carlo samples whose trip offset is several LSB, which is inferred, not shown device by device.
 - The search truncates, so it can end one code below its best code with nothing else wrong, as at ff, 1.08 V and 70 C (code 17 against 18, doc/crossings.md). CR is set so that the search sits within one LSB of its best code at the five points of the table and the four crossing points run, with no margin for a second LSB.
