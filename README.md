@@ -75,7 +75,7 @@ The stability bench opens every OTA loop of the filter and the nbias loop of hub
 
 The crossings of the specification's ranges (ss at 1.32 V and 0 C, ff at 1.08 V and 70 C, and the passives against the transistors) were run by hand for each block's shortest bench. Their figures and commands are in doc/crossings.md.
 
-The full CI run of commit 6e23a06 (`.ci/run` on a clean clone with an empty HOME, on this 8-core machine, with nothing else running) took 1684 s for `make test`. It ended SIGNOFF OPEN for hubal, with all 30 rows of the specification met, the three planted faults caught, and one row of the project's own open in signoff/pending (replica_step_clip), and SIGNOFF PASS for hubal_core with its layout fault caught; 235 unit tests passed. Every figure of its spec/values.csv equals that of the full CI run of commit 5d1e27f, which the tables above name, and the later commit changes this README only. The benches' time in the run of commit 6e23a06, from the file times of their run folders (seconds, summed over corners and samples):
+The full CI run of commit 6e23a06 (`.ci/run` on a clean clone with an empty HOME, on this 8-core machine, with nothing else running) took 1684 s for `make test`. It ended SIGNOFF OPEN for hubal, with all 30 rows of the specification met, the three planted faults caught, and one row of the project's own open in signoff/pending (replica_step_clip), and SIGNOFF PASS for hubal_core with its layout fault caught; 235 unit tests passed. Every figure of its spec/values.csv equals that of the full CI run of commit 5d1e27f, which the tables above name, and the later commits change this README and the design notes only. The benches' time in the run of commit 6e23a06, from the file times of their run folders (seconds, summed over corners and samples):
 
 | Bench | calibration | top | thd | mismatch | model | stability | ota | noise | switches | dac, logic, flow | all |
 |---|---|---|---|---|---|---|---|---|---|---|---|
