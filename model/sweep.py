@@ -420,9 +420,12 @@ def draw(blocks, count, seed):
     def normal(item, size=None):
         return rng.normal(item.nominal, item.sigma, size)
 
+    # with the replica bench's samples the replica OTAs keep the nominal step, as the samples hold their
+    # mismatch; the draw is still made, so that every later figure takes the same random numbers
+    step_cov = blocks.step_cov if blocks.replica_ramp is None else np.zeros_like(blocks.step_cov)
     channels = []
     for _ in range(count):
-        steps = rng.multivariate_normal(blocks.step, blocks.step_cov, blocks.replicas)
+        steps = rng.multivariate_normal(blocks.step, step_cov, blocks.replicas)
         factor = 1.0 if blocks.replica_ramp is None else normal(blocks.replica_ramp)
         channels.append(Channel(
             filter_gm=tuple(rng.normal(1.0, blocks.ota_gm, otas)),
@@ -757,13 +760,12 @@ def replica_samples(folder, corner):
 
 def with_replica_samples(blocks, ramp, failed):
     """blocks with the replica's spread taken from the replica bench's samples: each channel's ramp gets
-    one factor drawn from them, and the replica OTAs keep the nominal step currents, as the bench's
-    samples already hold their mismatch."""
+    one factor drawn from them, and draw() gives the replica OTAs the nominal step currents, as the
+    bench's samples already hold their mismatch. step_cov stays the ota bench's, for its table."""
     left_out = dict(blocks.left_out)
     if failed:
         left_out["replica"] = failed
-    zero = tuple((0.0,) * len(row) for row in blocks.step_cov)
-    return replace(blocks, replica_ramp=ramp, step_cov=zero, left_out=left_out)
+    return replace(blocks, replica_ramp=ramp, left_out=left_out)
 
 
 def model_halves(blocks, channel, code=NOMINAL_CODE):

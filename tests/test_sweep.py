@@ -548,6 +548,7 @@ def test_a_slow_replica_factor_raises_the_crossing_and_the_otas_keep_the_nominal
     factors = [item.replica_factor for item in drawn]
     assert np.mean(factors) == pytest.approx(0.97, abs=0.005) and np.std(factors) == pytest.approx(0.05, rel=0.1)
     assert sampled.left_out == {"replica": {2: "Error: x"}}
+    assert sampled.step_cov == ((1e-26,) * 3,) * 3
 
 
 def test_a_calibration_run_stopped_after_its_search_gives_its_code_alone(tmp_path):

@@ -16,11 +16,11 @@ At typical, slow_cold, fast_hot the replica's spread comes instead from the repl
 | OTA own gm, sigma | 1.53% | 1.78% | 1.36% |
 | OTA output conductance | 0.275 pS, sigma 0.008 | 0.456 pS, sigma 0.132 | 2.287 pS, sigma 0.016 |
 | OTA step, ota bench | 14.853 mV | 13.394 mV | 16.253 mV |
-| OTA current at +step (S+) | 20.014 pA, sigma 0.000 | 19.734 pA, sigma 0.000 | 18.502 pA, sigma 0.000 |
-| OTA current at -step (S-) | 20.201 pA, sigma 0.000 | 19.978 pA, sigma 0.000 | 18.416 pA, sigma 0.000 |
-| OTA current at zero input (Z) | -0.318 pA, sigma 0.000 | -0.121 pA, sigma 0.000 | 1.300 pA, sigma 0.000 |
+| OTA current at +step (S+) | 20.014 pA, sigma 0.257 | 19.734 pA, sigma 0.265 | 18.502 pA, sigma 0.226 |
+| OTA current at -step (S-) | 20.201 pA, sigma 0.490 | 19.978 pA, sigma 0.744 | 18.416 pA, sigma 0.262 |
+| OTA current at zero input (Z) | -0.318 pA, sigma 2.085 | -0.121 pA, sigma 2.211 | 1.300 pA, sigma 2.070 |
 | replica ramp over its tail against nominal, replica bench samples | 0.9622, sigma 0.0824 (8) | 0.9159, sigma 0.1334 (6) | 0.9790, sigma 0.0347 (8) |
-| correlation of S+ and S- | none | none | none |
+| correlation of S+ and S- | +0.06 | +0.36 | +0.98 |
 | bias chain tail, sigma | 1.73% | 1.89% | 1.31% |
 | Itune(0) / Itune(12) | 0.7698, sigma 0.0016 | 0.7696, sigma 0.0017 | 0.7707, sigma 0.0014 |
 | Itune(31) / Itune(12) | 1.3651, sigma 0.0019 | 1.3651, sigma 0.0021 | 1.3632, sigma 0.0016 |
@@ -159,4 +159,4 @@ The mismatch bench's 20 samples at typical (/tmp/runs/ci2_hubal) are set against
 | sample benches, typical (file times of its run folder) | 45.2 |
 | sample benches, slow_cold (file times of its run folder) | 46.0 |
 | sample benches, fast_hot (file times of its run folder) | 43.6 |
-| model/sweep.py | 0.7 |
+| model/sweep.py | 0.6 |
