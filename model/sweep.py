@@ -1176,7 +1176,10 @@ def report(results, blocks, reference, command, minutes, seed, count, montecarlo
         rows = [("model", results[corner]["code_error"], None)]
         if montecarlo is not None and corner in montecarlo["errors"]:
             bench = montecarlo["errors"][corner]
-            interval = sigma_interval(bench.sigma, bench.count) if bench.count >= 10 or bench.count == 8 else None
+            try:
+                interval = sigma_interval(bench.sigma, bench.count)
+            except SweepError:
+                interval = None   # too few samples for the table or the approximation
             rows.append(("transistors", bench, interval))
             if interval is not None:
                 model = results[corner]["code_error"].sigma
@@ -1323,11 +1326,12 @@ def main(argv=None):
               f"{'agree' if item['agree'] else 'disagree'}")
 
     minutes["model"] = (time.monotonic() - start) / 60
-    command = "make sweep SWEEP_REFERENCE=" + (args.reference[0] if len(args.reference) == 1
-                                               else "'" + " ".join(args.reference) + "'")
+    def make_value(folders):
+        return folders[0] if len(folders) == 1 else "'" + " ".join(folders) + "'"
+
+    command = "make sweep SWEEP_REFERENCE=" + make_value(args.reference)
     if args.montecarlo is not None:
-        command += " SWEEP_MONTECARLO=" + (args.montecarlo[0] if len(args.montecarlo) == 1
-                                           else "'" + " ".join(args.montecarlo) + "'")
+        command += " SWEEP_MONTECARLO=" + make_value(args.montecarlo)
     if args.replica is not None:
         command += f" SWEEP_REPLICA={args.replica}"
     Path(args.out).write_text(report(results, blocks, reference, command, minutes, args.seed, args.channels,
