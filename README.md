@@ -75,7 +75,7 @@ The stability bench opens every OTA loop of the filter and the nbias loop of hub
 
 The crossings of the specification's ranges (ss at 1.32 V and 0 C, ff at 1.08 V and 70 C, and the passives against the transistors) were run by hand for each block's shortest bench. Their figures and commands are in doc/crossings.md.
 
-The full CI run of commit 6e23a06 (`.ci/run` on a clean clone with an empty HOME, on this 8-core machine, with nothing else running) took 1684 s for `make test`. It ended SIGNOFF OPEN for hubal, with all 30 rows of the specification met, the three planted faults caught, and one row of the project's own open in signoff/pending (replica_step_clip), and SIGNOFF PASS for hubal_core with its layout fault caught; 235 unit tests passed. Every figure of its spec/values.csv equals that of the full CI run of commit 5d1e27f, which the tables above name, and the later commits change this README and the design notes only. The benches' time in the run of commit 6e23a06, from the file times of their run folders (seconds, summed over corners and samples):
+The full CI run of commit 6e23a06 (`.ci/run` on a clean clone with an empty HOME, on this 8-core machine, with nothing else running) took 1684 s for `make test`. It ended SIGNOFF OPEN for hubal, with all 30 rows of the specification met, the three planted faults caught, and one row of the project's own open in signoff/pending (replica_step_clip), and SIGNOFF PASS for hubal_core with its layout fault caught; 235 unit tests passed. Every figure of its spec/values.csv equals that of the full CI run of commit 5d1e27f, which the tables above name, and the later commits change this README, the design notes, model/sweep.py with its test and doc/sweeps.md only, no cell, netlist, bench or signoff file. The benches' time in the run of commit 6e23a06, from the file times of their run folders (seconds, summed over corners and samples):
 
 | Bench | calibration | top | thd | mismatch | model | stability | ota | noise | switches | dac, logic, flow | all |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ An earlier run with the same seed on the design of commit 61224d1, before the re
 
 ## Model, logic and flow
 
-The behavioural model (model/hubal.py) solves the filter's five node equations with every OTA as the ota bench measures it at the corner: gm with the delay of its mirror, output conductance and capacitance, the gates' admittance between and on its inputs, offset and noise. The capacitors come from the netlist with the kit's cap_cmim and wire-load figures. The `model` bench runs the ota deck and an .ac and .noise of the transistor filter at code 12, scales gm to the tail current at the filter's operating point, and prints the model's edges, centre and noise beside the transistors'. In the full CI run of commit c51b564 (extracted core, about 40 to 50 s a corner) the centre error was -0.03% at typical, +0.07% at slow_cold and +0.19% at fast_hot, and the model's noise was 4 to 6% below the transistors' because it takes each OTA's noise density as flat at 10 Hz. `make sweep` runs the long model sweeps outside CI. It runs the block benches (ota, bias, dac, ladder, comparator, switches) on mismatch samples at each corner through tools/sweep.toml, then model/sweep.py draws 1000 channels per corner from their spreads with fixed seeds and models the SAR search on the replica. Each replica OTA carries its own currents at the ladder's step from the ota bench's samples, and the ramp node carries the wire load, the OTAs' output capacitance and conductance, the comparator's input capacitance and leakage and the switches' junctions and leakage, each from its own bench. It records the yield within 10% of 8 and 12 Hz before and after the search, the spread of both edges and of the code error in doc/sweeps.md, which it generates. The replica bench (benches/replica.sp, in tools/sweep.toml) runs one transistor trial at code 12 at each corner as a check of the model's ramp, and on eight mismatch samples a corner for the replica's spread (27 runs, 35 CPU minutes in the run of doc/sweeps.md), and `SWEEP_MONTECARLO` names a signoff output folder of Monte Carlo samples of the calibration bench whose code error is set beside the model's. The sweep needs a signoff run of signoff/hubal.toml (SWEEP_REFERENCE, by default build/signoff/hubal) for the calibration bench's codes, the model bench's tails and the mismatch bench's samples, and takes about 45 minutes on 2 cores. A block bench's sample run that fails is read around: signoff gives no value of a row when one of its sample runs fails, so model/sweep.py reads those samples from their run logs and lists the failed run as left out. Where the replica bench has mismatch samples (eight a corner in tools/sweep.toml), each channel's replica ramp is scaled by a factor drawn from them, since the ota bench's static step currents leave out the slow settling of the OTAs' mirror after the swap, and its weakest sample (its fold's mirror at 4.6% of the tail at typical) fails its operating-point check. doc/sweeps.md was made by model/sweep.py of commit fee2301, on the design of commit 5d1e27f, against the full CI run of commit 5d1e27f and the Monte Carlo run below. The model's nominal search lies within 1 LSB of the calibration bench's at every corner (-1, -1 and 0 LSB at typical, slow_cold and fast_hot), and its ramp at code 12 lies 0.4 to 0.8 LSB above the transistor replica bench's. Its code error over 1000 channels has a sigma of 4.59 LSB at typical and 2.64 LSB at fast_hot, inside the 95% intervals of the transistor samples' 3.38 and 1.93 LSB. After the search only 63.3%, 38.6% and 93.9% of its channels a corner are inside, against 99.0%, 96.9% and 74.7% at code 12 before it and the 99.7% that the product needs: over mismatch the search helps at fast_hot and harms at typical and slow_cold, and the replica's own spread (8.2% sigma of its ramp at typical, 13% at slow_cold from six samples) is the largest error of the search, ahead of the comparator's trip error.
+The behavioural model (model/hubal.py) solves the filter's five node equations with every OTA as the ota bench measures it at the corner: gm with the delay of its mirror, output conductance and capacitance, the gates' admittance between and on its inputs, offset and noise. The capacitors come from the netlist with the kit's cap_cmim and wire-load figures. The `model` bench runs the ota deck and an .ac and .noise of the transistor filter at code 12, scales gm to the tail current at the filter's operating point, and prints the model's edges, centre and noise beside the transistors'. In the full CI run of commit c51b564 (extracted core, about 40 to 50 s a corner) the centre error was -0.03% at typical, +0.07% at slow_cold and +0.19% at fast_hot, and the model's noise was 4 to 6% below the transistors' because it takes each OTA's noise density as flat at 10 Hz. `make sweep` runs the long model sweeps outside CI. It runs the block benches (ota, bias, dac, ladder, comparator, switches) on mismatch samples at each corner through tools/sweep.toml, then model/sweep.py draws 1000 channels per corner from their spreads with fixed seeds and models the SAR search on the replica. Each replica OTA carries its own currents at the ladder's step from the ota bench's samples, and the ramp node carries the wire load, the OTAs' output capacitance and conductance, the comparator's input capacitance and leakage and the switches' junctions and leakage, each from its own bench. It records the yield within 10% of 8 and 12 Hz before and after the search, the spread of both edges and of the code error in doc/sweeps.md, which it generates. The replica bench (benches/replica.sp, in tools/sweep.toml) runs one transistor trial at code 12 at each corner as a check of the model's ramp, and on eight mismatch samples a corner for the replica's spread (27 runs, 35 CPU minutes in the run of doc/sweeps.md), and `SWEEP_MONTECARLO` names a signoff output folder of Monte Carlo samples of the calibration bench whose code error is set beside the model's. The sweep needs a signoff run of signoff/hubal.toml (SWEEP_REFERENCE, by default build/signoff/hubal) for the calibration bench's codes, the model bench's tails and the mismatch bench's samples, and takes about 45 minutes on 2 cores. A block bench's sample run that fails is read around: signoff gives no value of a row when one of its sample runs fails, so model/sweep.py reads those samples from their run logs and lists the failed run as left out. Where the replica bench has mismatch samples (eight a corner in tools/sweep.toml), each channel's replica ramp is scaled by a factor drawn from them, since the ota bench's static step currents leave out the slow settling of the OTAs' mirror after the swap, and its weakest sample (its fold's mirror at 4.6% of the tail at typical) fails its operating-point check. doc/sweeps.md was made by model/sweep.py of commit 8f6375b (f774b51 gives the same file), on the design of commit 5d1e27f, against the full CI run of commit 5d1e27f and the Monte Carlo run below. The model's nominal search lies within 1 LSB of the calibration bench's at every corner (-1, -1 and 0 LSB at typical, slow_cold and fast_hot), and its ramp at code 12 lies 0.4 to 0.8 LSB above the transistor replica bench's. Its code error over 1000 channels has a sigma of 4.59 LSB at typical and 2.64 LSB at fast_hot, inside the 95% intervals of the transistor samples' 3.38 and 1.93 LSB. After the search only 63.3%, 38.6% and 93.9% of its channels a corner are inside, against 99.0%, 96.9% and 74.7% at code 12 before it and the 99.7% that the product needs: over mismatch the search helps at fast_hot and harms at typical and slow_cold, and the replica's own spread (8.2% sigma of its ramp at typical, 13% at slow_cold from six samples) is the largest error of the search, ahead of the comparator's trip error.
 
 The calibration logic is checked in Icarus by the `logic` bench. A self-checking testbench runs hubal_cal against a model of the replica and comparator in which the ramp follows the code and the comparator trips above a chosen target. For every target code 0 to 31, and for aborts, a second cal_en edge, a cal_en glitch and a stopped clock, it compares code, done, pd and the four switches with a reference at every clock. A reset test asserts rst_n at random points in every phase of a search, with fixed seeds, and counts unknown outputs and wrong reset values. A hand run gave 0 failures in 42 cases and 9941 checks, and 0 unknown outputs in 57 reset cases.
 
