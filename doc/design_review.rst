@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reading and hand calculation,
 circuit was reviewed once more by rerunning its benches. Each finding below is a case that fails, with
 its severity, what the design does about it and the bench or run that covers it. Findings R1 to R10
 come from the first review of the plan, C1 to C3 from the second, F1 to F10 from the review of the
-first circuit, and S1 to S8 from the review of the signed-off design. Where a case is still open, it is
+first circuit, and S1 to S9 from the review of the signed-off design. Where a case is still open, it is
 listed in signoff/pending.
 
 .. list-table::
@@ -270,4 +270,9 @@ listed in signoff/pending.
      - drawn channel
      - Not built yet, with the drawn channel.
      - none yet
-
+   * - S9
+     - After a 10 us supply ramp with cal_en 1 ms later, the search at typical ended 5 LSB high (hand
+       run, extracted OTA and DAC).
+     - wrong code with done high
+     - Pin tables state the 1 ms ramp.
+     - none

@@ -152,7 +152,7 @@ The other tools are those of the machine image: ngspice 45, xschem, Magic, netge
 | iref | in | 10 nA sunk into the IP |
 | clk | in | 4.096 kHz; it may stop once done is high |
 | rst_n | in | asynchronous reset, active low; sets code 12 with done low |
-| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it; it may rise 1 ms after vdd and iref are up |
+| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it; it may rise 1 ms after vdd and iref are up, after a supply ramp of 1 ms as in the calibration bench. After a 10 us ramp, a search started 1 ms later failed at typical |
 | vout | out | filtered signal around vcm, drives 2 pF |
 | code[4:0] | out | tuning code |
 | done | out | calibration finished and code valid; falls when a new search starts |

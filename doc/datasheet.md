@@ -22,7 +22,7 @@ Hubal is a self-tuning alpha-band bandpass filter for one channel of a multichan
 | iref | in | 10 nA sunk into the IP |
 | clk | in | 4.096 kHz; it may stop once done is high |
 | rst_n | in | asynchronous reset, active low; sets code 12 with done low |
-| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it; it may rise 1 ms after vdd and iref are up |
+| cal_en | in | a rising edge starts a search, a falling edge during a search aborts it; it may rise 1 ms after vdd and iref are up, after a supply ramp of 1 ms as in the calibration bench. After a 10 us ramp, a search started 1 ms later failed at typical |
 | vout | out | filtered signal around vcm, drives 2 pF |
 | code[4:0] | out | tuning code |
 | done | out | calibration finished and code valid |
@@ -104,7 +104,7 @@ The code trajectory shows each trial bit set and kept or cleared, and the tail c
 
 ![Replica ramp in each trial at fast_hot](plots/datasheet_trials.png)
 
-In each trial the replica's output rises for 16 clocks, is flipped and falls for 16 more, and the trial bit is cleared when it has crossed the threshold by the last edge. The first trial runs like the later ones, so the replica is up after the 16 warm-up clocks.
+In each trial the replica's output rises for 16 clocks, is flipped and falls for 16 more, and the trial bit is cleared when it has crossed the threshold by the last edge. After the calibration bench's 1 ms supply ramp the first trial runs like the later ones, so the replica is up after the 16 warm-up clocks.
 
 ![Search over mismatch](plots/datasheet_montecarlo.png)
 
