@@ -81,7 +81,7 @@ The full CI run of commit 6e23a06 (`.ci/run` on a clean clone with an empty HOME
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Seconds | 3405 | 3307 | 2265 | 588 | 136 | 117 | 83 | 50 | 33 | 15 | 9998 |
 
-On a 2-core machine these benches alone would take about 83 minutes, against CI's limit of 120 minutes; the eleven searches are most of it (doc/failures, faster search transient stopped at the replica power-up). The same benches took 12839 s in the full CI run of commit 61224d1, which ran beside Monte Carlo runs at normal priority for its last 15 minutes, and 10145 s and 11208 s in those of commits 5d1e27f and 43575d2 beside runs at low priority, so these figures move with the machine's load. The full CI run of commit a59c561, which changes only the documents since 251cd96, ended the same way (exit 0, 235 unit tests passed) with every figure of the datasheet's table unchanged. Its `make test` took 2049 s and its benches 12441 s, counted as the spread of file times in each run folder.
+On a 2-core machine these benches alone would take about 83 minutes, against CI's limit of 120 minutes; the eleven searches are most of it (doc/failures, faster search transient stopped at the replica power-up). The same benches took 12839 s in the full CI run of commit 61224d1, which ran beside Monte Carlo runs at normal priority for its last 15 minutes, and 10145 s and 11208 s in those of commits 5d1e27f and 43575d2 beside runs at low priority, so these figures move with the machine's load. The full CI run of commit a59c561, which changes only the documents since 251cd96, ended as that of commit 6e23a06 (exit 0, SIGNOFF OPEN for hubal with replica_step_clip open, SIGNOFF PASS for hubal_core, 235 unit tests passed), and the datasheet's table regenerated from its spec/values.csv came out unchanged. Its `make test` took 2049 s and its benches 12441 s, counted as the spread of file times in each run folder.
 
 ![Iout against the differential input](doc/plots/ota_iout.png)
 ![gm against the differential input](doc/plots/ota_gm.png)
